@@ -1,0 +1,63 @@
+* gadtest-lna chain: transient gain and supply power in normal operation
+* =============================================================================
+* chain.sp              supply ramp, bias start-up, then a tone
+* =============================================================================
+
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/gadtest_lna.spice
+.include $ROOT/spice/sequencer.spice
+
+* -----------------------------------------------------------------------------
+* Supply, test pins and tester meter
+* -----------------------------------------------------------------------------
+
+* The supply ramps from 0 V, so the bias starts inside the run.
+vsup    supply  0       pwl(0 0 1u {vdd})
+llead   supply  lead    1n
+rlead   lead    vdd     0.5
+
+vclk    clk_src 0       0
+rclk    clk_src clk     50
+vrst    rst_n   0       0
+vtest   test_en 0       0
+
+rmeter  ref     meter   100
+cmeter  meter   0       50p
+
+* -----------------------------------------------------------------------------
+* RF source, front end and mixer load
+* -----------------------------------------------------------------------------
+
+* -30 dBm available from 50 ohm, switched on at 2 us
+.param tone_dbm = -30
+.param tone_amp = {sqrt(8 * 50 * 1e-3 * 10**(tone_dbm / 10))}
+vtone   source  0       dc 0 sin(0 {tone_amp} 2.44e9 2u)
+rsrc    source  rfin    50
+
+xfe     rfin rfout clk rst_n test_en ref tone_req pass done vdd 0 gadtest_lna
+* an 11.5 um square cap_cmim is 200 fF at the typical corner
+xcload  rfout   0       cap_cmim w=11.5u l=11.5u
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(rfout) v(supply) vsup#branch
+
+* The step is left to the truncation error, which holds it near 7 ps while
+* the tone runs, so only the record is put on a 2 ps grid.
+tran 1n 2.1u 2.049u
+
+setplot new
+let time = 2.05e-6 + 2e-12 * vector(25001)
+setscale time
+let out = interpolate(tran1.v(rfout))
+let vsup = interpolate(tran1.v(supply))
+let isup = -interpolate(tran1.vsup#branch)
+
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt out vsup isup
+.endc
+
+.end

@@ -1,0 +1,287 @@
+# =============================================================================
+# measure.py            figures of the front end benches
+# =============================================================================
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gadtest.table import MeasureError, read_table
+
+SOURCE_OHM   = 50.0
+BASE_PERIOD  = 25e-9      # 40 MHz grid of every tone in the benches
+SAMPLE_STEP  = 2e-12
+TONE_HZ      = 2.44e9
+SECOND_HZ    = 2.48e9
+SETTLE_SHARE = 0.05
+BEFORE_EDGE  = 0.5e-9
+AFTER_EDGE   = 0.3e-9
+
+
+# -----------------------------------------------------------------------------
+# Tones
+# -----------------------------------------------------------------------------
+
+def source_amplitude(power_dbm, resistance=SOURCE_OHM):
+    """Peak open-circuit voltage of a source that has this available power."""
+    return math.sqrt(8.0 * resistance * 1e-3 * 10.0 ** (power_dbm / 10.0))
+
+
+def tone_window(time, base_period=BASE_PERIOD):
+    """Last stretch of the record that holds a whole number of base periods."""
+    periods = math.floor((time[-1] - time[0]) / base_period + 1e-9)
+    if periods < 1:
+        raise MeasureError(f"record of {(time[-1] - time[0]) * 1e9:.3g} ns is shorter than one "
+                           f"{base_period * 1e9:.3g} ns period")
+    return time[-1] - periods * base_period, time[-1]
+
+
+def tone_amplitudes(time, signal, frequencies, base_period=BASE_PERIOD):
+    """Peak amplitude of each tone, by a single-bin DFT over whole base periods."""
+    start, stop = tone_window(time, base_period)
+    count = int(round((stop - start) / SAMPLE_STEP))
+    grid = start + np.arange(count) * (stop - start) / count
+    samples = np.interp(grid, time, signal)
+    amplitudes = {}
+    for frequency in frequencies:
+        cycles = frequency * base_period
+        if abs(cycles - round(cycles)) > 1e-6:
+            raise MeasureError(f"{frequency:g} Hz is not on the {1 / base_period:g} Hz grid")
+        phasor = np.exp(-2j * np.pi * frequency * grid)
+        amplitudes[frequency] = 2.0 * abs(np.mean(samples * phasor))
+    return amplitudes
+
+
+def iip3_dbm(time, out, tone_dbm, first=TONE_HZ, second=SECOND_HZ):
+    """Input intercept from the weaker side of the two IM3 products."""
+    lower = 2 * first - second
+    upper = 2 * second - first
+    amplitude = tone_amplitudes(time, out, [first, second, lower, upper])
+    for frequency in (first, second):
+        if amplitude[frequency] <= 0:
+            raise MeasureError(f"no output at {frequency:g} Hz")
+
+    intercepts = []
+    for fundamental, product in ((first, lower), (second, upper)):
+        ratio = amplitude[fundamental] / max(amplitude[product], 1e-30)
+        intercepts.append(tone_dbm + 10.0 * math.log10(ratio))
+    return min(intercepts), intercepts
+
+
+def chain_figures(time, out, supply_volts, supply_amps, tone_dbm, frequency=TONE_HZ):
+    """Gain over the available source voltage, and mean supply power."""
+    amplitude = tone_amplitudes(time, out, [frequency])[frequency]
+    if amplitude <= 0:
+        raise MeasureError(f"no output at {frequency:g} Hz")
+    gain_db = 20.0 * math.log10(amplitude / (source_amplitude(tone_dbm) / 2.0))
+
+    start, stop = tone_window(time)
+    grid = np.linspace(start, stop, 20001)
+    power = np.interp(grid, time, supply_volts) * np.interp(grid, time, supply_amps)
+    return gain_db, float(np.mean(power)) * 1e3
+
+
+# -----------------------------------------------------------------------------
+# Stability
+# -----------------------------------------------------------------------------
+
+def mu_factor(s11, s21, s12, s22):
+    """Edwards-Sinsky mu of the input port, with port 2 the load side."""
+    delta = s11 * s22 - s12 * s21
+    return (1.0 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+def mu_min(frequency, s11, s21, s12, s22, low=0.1e9, high=20e9):
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if not np.any(inside):
+        raise MeasureError(f"no point between {low:g} and {high:g} Hz")
+    if frequency[inside][0] > low * 1.01 or frequency[inside][-1] < high * 0.99:
+        raise MeasureError(f"sweep covers {frequency[inside][0]:g} to {frequency[inside][-1]:g} Hz only")
+    mu = mu_factor(s11[inside], s21[inside], s12[inside], s22[inside])
+    worst = int(np.argmin(mu))
+    return float(mu[worst]), float(frequency[inside][worst])
+
+
+# -----------------------------------------------------------------------------
+# Start-up
+# -----------------------------------------------------------------------------
+
+def start_us(time, vdd, current):
+    """From the supply at 90% to the current staying at or above 90% of its final value."""
+    tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
+    final_current = float(np.mean(current[tail]))
+    if final_current <= 0:
+        raise MeasureError("the final current is not positive")
+    if np.ptp(current[tail]) > 0.02 * final_current:
+        raise MeasureError("the current has not settled at the end of the record")
+
+    supply_at = crossing_after(time, vdd, 0.9 * vdd[-1], 0.0, rising=True)
+    below = np.nonzero(current < 0.9 * final_current)[0]
+    if below.size == 0:
+        current_at = time[0]
+    else:
+        last = below[-1]
+        if last + 1 >= time.size:
+            raise MeasureError("the current ends below 90% of its final value")
+        current_at = interpolate_crossing(time, current, last, 0.9 * final_current)
+    return max(0.0, current_at - supply_at) * 1e6
+
+
+def crossing_after(time, signal, level, after, rising):
+    for index in range(1, time.size):
+        if time[index] < after:
+            continue
+        before, now = signal[index - 1], signal[index]
+        if (rising and before < level <= now) or (not rising and before > level >= now):
+            return interpolate_crossing(time, signal, index - 1, level)
+    direction = "rises through" if rising else "falls through"
+    raise MeasureError(f"the signal never {direction} {level:g}")
+
+
+def interpolate_crossing(time, signal, index, level):
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    if v1 == v0:
+        return t1
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# -----------------------------------------------------------------------------
+# Test sequence
+# -----------------------------------------------------------------------------
+
+def strobe_edges(time, strobe, vdd):
+    high = strobe > 0.5 * vdd
+    rising = np.nonzero(~high[:-1] & high[1:])[0]
+    return [interpolate_crossing(time, strobe - 0.5 * vdd, index, 0.0) for index in rising]
+
+
+def sequence_figures(time, tone, strobe, det, rep, pass_level, vdd):
+    """Detector rise, settling and flags of one test sequence."""
+    difference = det - rep
+    edges = strobe_edges(time, strobe, vdd)
+    if not edges:
+        raise MeasureError("the comparator was never strobed")
+    if edges[0] - BEFORE_EDGE < time[0] or edges[-1] + AFTER_EDGE > time[-1]:
+        raise MeasureError("a strobe lies at the edge of the record")
+
+    on = np.nonzero(tone > 0.5)[0]
+    tone_at = time[on[0]] if on.size else math.inf
+    quiet = [edge for edge in edges if edge < tone_at]
+    loud = [edge for edge in edges if edge > tone_at]
+
+    def before(edge):
+        return float(np.interp(edge - BEFORE_EDGE, time, difference))
+
+    kick = max(abs(float(np.interp(edge + AFTER_EDGE, time, difference)) - before(edge))
+               for edge in edges)
+    figures = {
+        "pass_flag": 1 if pass_level[-1] > 0.5 * vdd[-1] else 0,
+        "kick_mv": kick * 1e3,
+        "strobes": len(edges),
+    }
+    if quiet:
+        figures["quiet_mv"] = float(np.mean([before(edge) for edge in quiet])) * 1e3
+        figures["first_mv"] = before(quiet[0]) * 1e3
+    if loud:
+        if not quiet:
+            raise MeasureError("no strobe before the tone to refer the rise to")
+        levels = [before(edge) for edge in loud]
+        figures["tone_min_mv"] = min(levels) * 1e3
+        figures["rise_mv"] = figures["tone_min_mv"] - figures["quiet_mv"]
+        figures["settle_ns"] = settle_time(time, difference, tone_at, loud[0],
+                                           before(quiet[-1]), before(loud[0])) * 1e9
+    return figures
+
+
+def settle_time(time, difference, tone_at, first_strobe, quiet_level, final_level):
+    """Last exit from a band of 5% of the rise around the level at the first tone strobe."""
+    span = 10.0 / TONE_HZ
+    window = (time >= tone_at) & (time <= first_strobe - BEFORE_EDGE)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("no record between the tone and its first strobe")
+
+    grid = np.arange(tone_at, first_strobe - BEFORE_EDGE, SAMPLE_STEP * 10)
+    samples = np.interp(grid, time, difference)
+    taps = max(1, int(round(span / (SAMPLE_STEP * 10))))
+    smooth = np.convolve(samples, np.ones(taps) / taps, mode="valid")
+    smooth_time = grid[(taps - 1) // 2:][:smooth.size]
+
+    band = SETTLE_SHARE * abs(final_level - quiet_level)
+    outside = np.nonzero(np.abs(smooth - final_level) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    return smooth_time[outside[-1]] - tone_at
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run(bench, folder, file_name, tone_dbm):
+    path = Path(folder) / (file_name or f"{bench}.txt")
+
+    if bench == "iip3":
+        time, table = read_table(path, ["out"])
+        worst, sides = iip3_dbm(time, table["out"], tone_dbm)
+        return {"iip3_dbm": worst, "iip3_low_dbm": sides[0], "iip3_high_dbm": sides[1]}
+
+    if bench == "chain":
+        time, table = read_table(path, ["out", "vsup", "isup"])
+        gain, power = chain_figures(time, table["out"], table["vsup"], table["isup"], tone_dbm)
+        return {"gain_db": gain, "power_mw": power}
+
+    if bench == "stability":
+        names = ["s11r", "s11i", "s21r", "s21i", "s12r", "s12i", "s22r", "s22i"]
+        frequency, table = read_table(path, names)
+        s = {key: table[key + "r"] + 1j * table[key + "i"] for key in ("s11", "s21", "s12", "s22")}
+        worst, where = mu_min(frequency, s["s11"], s["s21"], s["s12"], s["s22"])
+        return {"mu_min": worst, "mu_min_ghz": where * 1e-9}
+
+    if bench == "startup":
+        time, table = read_table(path, ["vdd", "isup"])
+        return {"start_us": start_us(time, table["vdd"], table["isup"])}
+
+    if bench in ("testmode", "testquiet"):
+        names = ["tone", "strobe", "det", "rep", "pass", "vdd"]
+        time, table = read_table(path, names)
+        figures = sequence_figures(time, table["tone"], table["strobe"], table["det"],
+                                   table["rep"], table["pass"], table["vdd"])
+        if bench == "testmode" and "rise_mv" not in figures:
+            raise MeasureError("no strobe after the tone started")
+        return figures
+
+    raise MeasureError(f"unknown bench '{bench}'")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gadtest.measure")
+    parser.add_argument("bench")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--file", help="table name in the folder (default BENCH.txt)")
+    parser.add_argument("--tone-dbm", type=float, help="available power of each tone")
+    args = parser.parse_args(argv)
+
+    try:
+        if not args.dir:
+            raise MeasureError("no folder: give --dir or set SIGNOFF_DIR")
+        if args.bench in ("iip3", "chain") and args.tone_dbm is None:
+            raise MeasureError(f"{args.bench} needs --tone-dbm")
+        report(run(args.bench, args.dir, args.file, args.tone_dbm))
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

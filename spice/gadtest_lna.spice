@@ -1,0 +1,22 @@
+* =============================================================================
+* gadtest_lna.spice     front end top level with test sequencer
+* =============================================================================
+
+.subckt gadtest_lna rfin rfout clk rst_n test_en ref tone_req pass done vdd vss
+
+* coils, outside the drawn core
+xlg   rfin   gate   vss  coil  k={6.0n/6.05n}
+xls   src    vss    vss  coil  k={0.65n/6.05n}
+xld   vdd    out    vss  coil  k=1
+
+* amplifier path
+xlna  gate   src    out    vbias  vdd    vss    lna
+xbias vbias  vbuf   vdet   vdd    vss    bias
+xbuf  out    rfout  vbuf   vdd    vss    buffer
+
+* test path
+xdet  out    det    rep    ref    vdet   test_en  vdd  vss  detector
+xcmp  det    rep    strobe decision      vdd      vss  comparator
+xseq  clk    rst_n  test_en  decision  strobe  tone_req  pass  done  vdd  vss  sequencer_cosim
+
+.ends gadtest_lna

@@ -1,0 +1,250 @@
+# =============================================================================
+# test_measure.py       bench figures on signals with known answers
+# =============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gadtest import measure
+from gadtest.table import MeasureError, read_table
+
+CASES = Path(__file__).resolve().parent / "cases"
+F1, F2 = 2.44e9, 2.48e9
+
+
+def uneven_time(stop, step=3e-12, seed=7):
+    """Time points with a jittered step, as a transient gives them."""
+    rng = np.random.default_rng(seed)
+    steps = step * (0.6 + 0.8 * rng.random(int(stop / step) + 10))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# -----------------------------------------------------------------------------
+# Tones
+# -----------------------------------------------------------------------------
+
+def test_source_amplitude():
+    assert measure.source_amplitude(-30) == pytest.approx(0.02, rel=1e-12)
+    assert measure.source_amplitude(-25) == pytest.approx(0.02 * 10 ** 0.25, rel=1e-12)
+
+
+def test_tone_amplitude_on_uneven_steps():
+    time = uneven_time(60e-9)
+    signal = 0.3 + 0.05 * np.sin(2 * np.pi * F1 * time + 0.4) + 0.01 * np.cos(2 * np.pi * F2 * time)
+    amplitude = measure.tone_amplitudes(time, signal, [F1, F2, 2.40e9])
+    assert amplitude[F1] == pytest.approx(0.05, rel=2e-3)
+    assert amplitude[F2] == pytest.approx(0.01, rel=5e-3)
+    assert amplitude[2.40e9] < 1e-5
+
+
+def test_tone_window_needs_a_whole_period():
+    with pytest.raises(MeasureError):
+        measure.tone_amplitudes(uneven_time(20e-9), np.zeros(10), [F1])
+
+
+def two_tone(gain, cubic, amplitude, extra_low=0.0, extra_high=0.0):
+    time = uneven_time(50e-9)
+    x = amplitude * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))
+    y = gain * (x + cubic * x ** 3)
+    y += extra_low * np.cos(2 * np.pi * (2 * F1 - F2) * time)
+    y += extra_high * np.cos(2 * np.pi * (2 * F2 - F1) * time)
+    return time, y
+
+
+def test_iip3_of_a_cubic():
+    # x is the source voltage over 2: each tone at -30 dBm, so x = 10 mV
+    amplitude = measure.source_amplitude(-30) / 2
+    cubic = -40.0
+    time, out = two_tone(6.0, cubic, amplitude)
+    fundamental = amplitude + 9 / 4 * cubic * amplitude ** 3
+    product = 3 / 4 * abs(cubic) * amplitude ** 3
+    expected = -30 + 10 * math.log10(abs(fundamental) / product)
+    worst, sides = measure.iip3_dbm(time, out, -30)
+    assert worst == pytest.approx(expected, abs=0.02)
+    assert sides[0] == pytest.approx(sides[1], abs=0.02)
+
+
+@pytest.mark.parametrize("low, high", [(-1e-4, 0.0), (0.0, -1e-4)])
+def test_iip3_takes_the_weaker_side_in_both_orders(low, high):
+    amplitude = measure.source_amplitude(-30) / 2
+    time, out = two_tone(6.0, -40.0, amplitude, extra_low=low, extra_high=high)
+    worst, sides = measure.iip3_dbm(time, out, -30)
+    assert worst == min(sides)
+    assert abs(sides[0] - sides[1]) > 0.5
+    assert (sides[0] < sides[1]) == (low < high)
+
+
+def test_chain_gain_and_power():
+    time = uneven_time(60e-9)
+    out = 0.6 + 0.05 * np.sin(2 * np.pi * F1 * time)
+    volts = np.full_like(time, 1.2)
+    amps = 5e-3 + 1e-3 * np.sin(2 * np.pi * F1 * time)
+    gain, power = measure.chain_figures(time, out, volts, amps, -30)
+    assert gain == pytest.approx(20 * math.log10(5.0), abs=0.02)
+    assert power == pytest.approx(6.0, rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Stability
+# -----------------------------------------------------------------------------
+
+def test_mu_of_a_unilateral_stage():
+    mu = measure.mu_factor(np.array([0.5]), np.array([3.0]), np.array([0.0]), np.array([0.3]))
+    assert mu[0] == pytest.approx(0.75 / 0.225, rel=1e-12)
+
+
+@pytest.mark.parametrize("ohm", [20.0, 50.0, 300.0])
+def test_mu_of_a_series_resistor_is_one(ohm):
+    # a series resistor between 50 ohm ports sits on the edge of stability
+    reflect, through = ohm / (ohm + 100), 100 / (ohm + 100)
+    mu = measure.mu_factor(reflect + 0j, through + 0j, through + 0j, reflect + 0j)
+    assert mu == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mu_min_finds_the_worst_point_in_both_orders(reverse):
+    frequency = np.linspace(0.1e9, 20e9, 5)
+    s22 = np.array([0.1, 0.2, 0.3, 0.4, 0.9])
+    if reverse:
+        s22 = s22[::-1]
+    zeros = np.zeros(5)
+    worst, where = measure.mu_min(frequency, zeros, np.full(5, 2.0), zeros, s22)
+    assert worst == pytest.approx(1 / 0.9)
+    assert where == (frequency[0] if reverse else frequency[-1])
+
+
+def test_mu_min_needs_the_whole_band():
+    frequency = np.linspace(0.1e9, 10e9, 5)
+    with pytest.raises(MeasureError):
+        measure.mu_min(frequency, *(np.full(5, 0.1 + 0j) for _ in range(4)))
+
+
+# -----------------------------------------------------------------------------
+# Start-up
+# -----------------------------------------------------------------------------
+
+def startup_record(tau=1e-6, final=100e-6):
+    time = np.linspace(0, 40e-6, 40001)
+    vdd = np.clip(time / 10e-6, 0, 1) * 1.2
+    current = np.where(time > 10e-6, final * (1 - np.exp(-(time - 10e-6) / tau)), 0.0)
+    return time, vdd, current
+
+
+def test_start_time_of_a_first_order_rise():
+    time, vdd, current = startup_record()
+    # supply at 90% at 9 us, current at 90% at 10 us + 2.303 us
+    assert measure.start_us(time, vdd, current) == pytest.approx(3.303, abs=0.01)
+    assert measure.start_us(*startup_record(tau=2e-6)) == pytest.approx(5.605, abs=0.01)
+
+
+def test_start_time_refuses_a_negative_or_unsettled_current():
+    time, vdd, current = startup_record()
+    with pytest.raises(MeasureError):
+        measure.start_us(time, vdd, -current)
+    with pytest.raises(MeasureError):
+        measure.start_us(*startup_record(tau=20e-6))
+
+
+# -----------------------------------------------------------------------------
+# Test sequence
+# -----------------------------------------------------------------------------
+
+def sequence_record(tone_at=300e-9, tau=20e-9, rise=30e-3, passed=True, tone=True):
+    # four quiet strobes, a clock pause with the tone, four tone strobes
+    time = uneven_time(800e-9, step=20e-12)
+    strobe = np.zeros_like(time)
+    for edge in (100e-9, 150e-9, 200e-9, 250e-9, 600e-9, 650e-9, 700e-9, 750e-9):
+        strobe[(time >= edge) & (time < edge + 10e-9)] = 1.2
+    difference = np.full_like(time, -10e-3)
+    if tone:
+        after = time > tone_at
+        difference[after] += rise * (1 - np.exp(-(time[after] - tone_at) / tau))
+    # the strobe pulls det up 4 mV while it is high
+    difference = difference + np.where(strobe > 0.6, 4e-3, 0.0)
+    rep = np.full_like(time, 0.8)
+    return {
+        "time": time,
+        "tone": ((time > tone_at) & tone).astype(float),
+        "strobe": strobe,
+        "det": rep + difference,
+        "rep": rep,
+        "pass": np.full_like(time, 1.2 if passed else 0.0),
+        "vdd": np.full_like(time, 1.2),
+    }
+
+
+def figures_of(record):
+    return measure.sequence_figures(record["time"], record["tone"], record["strobe"],
+                                    record["det"], record["rep"], record["pass"], record["vdd"])
+
+
+def test_sequence_rise_settling_and_flag():
+    figures = figures_of(sequence_record())
+    assert figures["quiet_mv"] == pytest.approx(-10.0, abs=0.01)
+    assert figures["rise_mv"] == pytest.approx(30.0, abs=0.05)
+    assert figures["settle_ns"] == pytest.approx(20 * math.log(20), abs=1.0)
+    assert figures["kick_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["pass_flag"] == 1
+    assert figures_of(sequence_record(tau=40e-9))["settle_ns"] == pytest.approx(119.8, abs=1.5)
+
+
+def test_sequence_flag_clear_and_no_tone():
+    figures = figures_of(sequence_record(passed=False, tone=False))
+    assert figures["pass_flag"] == 0
+    assert "rise_mv" not in figures
+    assert figures["strobes"] == 8
+
+
+def test_sequence_without_strobes_fails():
+    record = sequence_record()
+    record["strobe"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError):
+        figures_of(record)
+
+
+def test_testmode_file_round_trip(tmp_path, capsys):
+    record = sequence_record()
+    write_table(tmp_path / "testmode.txt", record)
+    assert measure.main(["testmode", "--dir", str(tmp_path)]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["rise_mv"]) == pytest.approx(30.0, abs=0.05)
+    assert out["pass_flag"] == "1"
+
+
+def test_testmode_without_a_tone_fails(tmp_path):
+    write_table(tmp_path / "testmode.txt", sequence_record(tone=False))
+    assert measure.main(["testmode", "--dir", str(tmp_path)]) == 2
+
+
+# -----------------------------------------------------------------------------
+# Bad input
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["garbled.txt", "short_row.txt", "no_such_file.txt"])
+def test_bad_tables_fail(case):
+    with pytest.raises(MeasureError):
+        read_table(CASES / case, ["out"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasureError):
+        read_table(CASES / "missing_column.txt", ["y12i"])
+
+
+def test_command_line_failures(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["chain", "--dir", str(tmp_path), "--tone-dbm", "-30"]) == 2
+    assert measure.main(["chain", "--dir", str(tmp_path)]) == 2
+    assert measure.main(["testquiet"]) == 2
+    assert measure.main(["nobench", "--dir", str(tmp_path)]) == 2

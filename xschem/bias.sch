@@ -1,0 +1,358 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {==============================================================
+bias.sch   constant-gm bias and detector reference
+==============================================================} -400 -760 0 0 0.3 0.3 {}
+T {MOS junction areas are left unset, so the PDK subcircuit estimates them from w and ng.} -400 -640 0 0 0.25 0.25 {}
+
+C {iopin.sym} -360 -580 0 0 {name=p1 lab=vbias}
+C {iopin.sym} -360 -550 0 0 {name=p2 lab=vbuf}
+C {iopin.sym} -360 -520 0 0 {name=p3 lab=vdet}
+C {iopin.sym} -360 -490 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -360 -460 0 0 {name=p5 lab=vss}
+
+T {Constant-gm loop} -400 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1
+l=0.5u
+w=16u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=na}
+C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M2
+l=0.5u
+w=16u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -330 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 -300 0 0 {name=l6 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 220 -270 0 1 {name=l7 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 220 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M3
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -190 0 1 {name=l9 sig_type=std_logic lab=na}
+C {lab_pin.sym} -20 -160 0 0 {name=l10 sig_type=std_logic lab=na}
+C {lab_pin.sym} 20 -130 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -160 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -160 0 0 {name=M4
+l=0.13u
+w=16u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -190 0 1 {name=l13 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 180 -160 0 0 {name=l14 sig_type=std_logic lab=na}
+C {lab_pin.sym} 220 -130 0 1 {name=l15 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 220 -160 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 220 -40 0 0 {name=R1
+w=1e-6
+l=7e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 220 -70 0 0 {name=l17 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 220 -10 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {M3 is one finger of the amplifier input device, so the
+loop runs it at the same current density, 47 uA. With
+M4 four times wider, gm of M3 is set by R1 (1.9 kohm),
+and the amplifier gm follows the same rppd as its load.} 300 -200 0 0 0.2 0.2 {}
+
+T {Start-up} -400 40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M5
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 90 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 120 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 150 0 1 {name=l21 sig_type=std_logic lab=st}
+C {lab_pin.sym} 20 120 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M6
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=st}
+C {lab_pin.sym} -20 260 0 0 {name=l24 sig_type=std_logic lab=na}
+C {lab_pin.sym} 20 290 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 260 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=M7
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 230 0 1 {name=l27 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 180 260 0 0 {name=l28 sig_type=std_logic lab=st}
+C {lab_pin.sym} 220 290 0 1 {name=l29 sig_type=std_logic lab=na}
+C {lab_pin.sym} 220 260 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {M5 pulls st up with about 0.5 uA, so M7 injects from pa into na
+until the loop conducts. M6 then holds st near vss and M7 is off.} 300 200 0 0 0.2 0.2 {}
+
+T {Outputs} 1400 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M8
+l=0.5u
+w=16u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -330 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 -300 0 0 {name=l32 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1420 -270 0 1 {name=l33 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1420 -300 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -160 0 0 {name=M9
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -190 0 1 {name=l35 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1380 -160 0 0 {name=l36 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1420 -130 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 -160 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 -60 0 0 {name=C1
+model=cap_cmim
+w=40e-6
+l=40e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 -90 0 0 {name=l39 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1500 -30 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {M9 is one finger of the amplifier
+input device, which mirrors it 1:90.} 1360 0 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=M10
+l=0.5u
+w=16u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -330 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 -300 0 0 {name=l42 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1720 -270 0 1 {name=l43 sig_type=std_logic lab=vbuf}
+C {lab_pin.sym} 1720 -300 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -160 0 0 {name=M11
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -190 0 1 {name=l45 sig_type=std_logic lab=vbuf}
+C {lab_pin.sym} 1680 -160 0 0 {name=l46 sig_type=std_logic lab=vbuf}
+C {lab_pin.sym} 1720 -130 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 -160 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 -60 0 0 {name=C2
+model=cap_cmim
+w=40e-6
+l=40e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 -90 0 0 {name=l49 sig_type=std_logic lab=vbuf}
+C {lab_pin.sym} 1800 -30 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {M11 is one finger of the
+buffer sink, which mirrors it 1:32.} 1660 0 0 0 0.2 0.2 {}
+
+T {Detector reference} 1400 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M12
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 170 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 200 0 0 {name=l52 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1420 230 0 1 {name=l53 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1420 200 0 1 {name=l54 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M13
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 170 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 200 0 0 {name=l56 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1620 230 0 1 {name=l57 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1620 200 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 340 0 0 {name=M14
+l=1u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 310 0 1 {name=l59 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1380 340 0 0 {name=l60 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 1420 370 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 340 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 340 0 0 {name=M15
+l=1u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 310 0 1 {name=l63 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1580 340 0 0 {name=l64 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1620 370 0 1 {name=l65 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 1620 340 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1620 460 0 0 {name=R2
+w=0.5e-6
+l=120e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1620 430 0 0 {name=l67 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 1620 490 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {The detector followers need a current that does not fall at cold,
+which a constant-gm loop cannot give. Here M15 holds the Vgs of M14
+across R2 (63 kohm), so the current is about 4 uA and rises as Vth
+does, by about 25% at ss_cold. The loop fits in 1.08 V because M14
+and M15 run in weak inversion.} 1700 200 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=M16
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 370 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 400 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 430 0 1 {name=l71 sig_type=std_logic lab=st2}
+C {lab_pin.sym} 2020 400 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 540 0 0 {name=M17
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 510 0 1 {name=l73 sig_type=std_logic lab=st2}
+C {lab_pin.sym} 1980 540 0 0 {name=l74 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 2020 570 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 540 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 540 0 0 {name=M18
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 510 0 1 {name=l77 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2180 540 0 0 {name=l78 sig_type=std_logic lab=st2}
+C {lab_pin.sym} 2220 570 0 1 {name=l79 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2220 540 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {Start-up of the reference, as M5 to M7.} 1980 600 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M19
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -330 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 -300 0 0 {name=l82 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2020 -270 0 1 {name=l83 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 2020 -300 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -160 0 0 {name=M20
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -190 0 1 {name=l85 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 1980 -160 0 0 {name=l86 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 2020 -130 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 -160 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2100 -60 0 0 {name=C3
+model=cap_cmim
+w=20e-6
+l=20e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 -90 0 0 {name=l89 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 2100 -30 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {A sink of M20's size (4 um / 1 um)
+in the detector carries M19's current.} 1960 0 0 0 0.2 0.2 {}
+
+T {Estimated wire loads} 2600 -400 0 0 0.3 0.3 {}
+C {capa.sym} 2600 -160 0 0 {name=Cw1
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2600 -190 0 0 {name=l91 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 2600 -130 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {capa.sym} 2700 -160 0 0 {name=Cw2
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2700 -190 0 0 {name=l93 sig_type=std_logic lab=vbuf}
+C {lab_pin.sym} 2700 -130 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {capa.sym} 2800 -160 0 0 {name=Cw3
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2800 -190 0 0 {name=l95 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 2800 -130 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {estimated wire load} 2580 -100 0 0 0.2 0.2 {}
