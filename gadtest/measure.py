@@ -107,6 +107,34 @@ def mu_min(frequency, s11, s21, s12, s22, low=0.1e9, high=20e9):
 
 
 # -----------------------------------------------------------------------------
+# Supply impedance
+# -----------------------------------------------------------------------------
+
+def supply_figures(frequency, impedance, low=1e9, high=4e9, resonance_above=1.5e9):
+    """Largest |Z| in the band, and the highest Q of any peak above a frequency."""
+    band = (frequency >= low) & (frequency <= high)
+    if frequency[0] > low or frequency[-1] < high or not np.any(band):
+        raise MeasureError(f"sweep does not cover {low:g} to {high:g} Hz")
+
+    worst_q = 0.0
+    for index in range(1, frequency.size - 1):
+        if frequency[index] < resonance_above:
+            continue
+        if not impedance[index - 1] < impedance[index] >= impedance[index + 1]:
+            continue
+        half = impedance[index] / math.sqrt(2.0)
+        lower = np.nonzero(impedance[:index] <= half)[0]
+        upper = np.nonzero(impedance[index:] <= half)[0]
+        if lower.size == 0 or upper.size == 0:
+            raise MeasureError(f"the peak at {frequency[index]:g} Hz has no -3 dB points in the sweep")
+        below = np.interp(half, impedance[lower[-1]:lower[-1] + 2], frequency[lower[-1]:lower[-1] + 2])
+        stop = index + upper[0]
+        above = np.interp(half, impedance[stop - 1:stop + 1][::-1], frequency[stop - 1:stop + 1][::-1])
+        worst_q = max(worst_q, frequency[index] / (above - below))
+    return float(np.max(impedance[band])), worst_q
+
+
+# -----------------------------------------------------------------------------
 # Start-up
 # -----------------------------------------------------------------------------
 
@@ -246,6 +274,11 @@ def run(bench, folder, file_name, tone_dbm):
         s = {key: table[key + "r"] + 1j * table[key + "i"] for key in ("s11", "s21", "s12", "s22")}
         worst, where = mu_min(frequency, s["s11"], s["s21"], s["s12"], s["s22"])
         return {"mu_min": worst, "mu_min_ghz": where * 1e-9}
+
+    if bench == "supply":
+        frequency, table = read_table(path, ["zmag"])
+        largest, quality = supply_figures(frequency, table["zmag"])
+        return {"zmax_ohm": largest, "resonance_q": quality}
 
     if bench == "startup":
         time, table = read_table(path, ["vdd", "isup"])

@@ -131,6 +131,40 @@ def test_mu_min_needs_the_whole_band():
 
 
 # -----------------------------------------------------------------------------
+# Supply impedance
+# -----------------------------------------------------------------------------
+
+def parallel_rlc(frequency, center, quality, ohm):
+    w, w0 = 2 * np.pi * frequency, 2 * np.pi * center
+    inductance = ohm / (w0 * quality)
+    capacitance = 1 / (w0 ** 2 * inductance)
+    return 1 / (1 / ohm + 1j * w * capacitance + 1 / (1j * w * inductance))
+
+
+def test_supply_resonance_q_of_a_parallel_rlc():
+    frequency = np.logspace(8, np.log10(2e10), 4000)
+    impedance = np.abs(parallel_rlc(frequency, 3e9, 5.0, 4.0))
+    largest, quality = measure.supply_figures(frequency, impedance)
+    assert quality == pytest.approx(5.0, rel=0.01)
+    assert largest == pytest.approx(4.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 6.0), (6.0, 2.0)])
+def test_supply_takes_the_sharper_peak_in_both_orders(first, second):
+    frequency = np.logspace(8, np.log10(2e10), 8000)
+    impedance = np.abs(parallel_rlc(frequency, 2e9, first, 1.0) + parallel_rlc(frequency, 9e9, second, 1.0))
+    assert measure.supply_figures(frequency, impedance)[1] == pytest.approx(6.0, rel=0.03)
+
+
+def test_supply_ignores_the_lead_resonance_below_1g5():
+    frequency = np.logspace(8, np.log10(2e10), 4000)
+    impedance = np.abs(parallel_rlc(frequency, 0.6e9, 10.0, 12.0))
+    largest, quality = measure.supply_figures(frequency, impedance)
+    assert quality == 0.0
+    assert largest < 12.0
+
+
+# -----------------------------------------------------------------------------
 # Start-up
 # -----------------------------------------------------------------------------
 
