@@ -53,23 +53,6 @@ let out = v(rfout)
 set wr_singlescale
 set wr_vecnames
 wrdata iip3.txt out
-
-* rough intercept from single-bin transforms over the two 25 ns periods,
-* leaving out the closing sample that repeats the first one
-let last = length(out) - 2
-let t = time[0,last]
-let out = out[0,last]
-let fund1 = 2 * sqrt(mean(out * cos(2 * pi * 2.44e9 * t))^2 + mean(out * sin(2 * pi * 2.44e9 * t))^2)
-let fund2 = 2 * sqrt(mean(out * cos(2 * pi * 2.48e9 * t))^2 + mean(out * sin(2 * pi * 2.48e9 * t))^2)
-let im3lo = 2 * sqrt(mean(out * cos(2 * pi * 2.40e9 * t))^2 + mean(out * sin(2 * pi * 2.40e9 * t))^2)
-let im3hi = 2 * sqrt(mean(out * cos(2 * pi * 2.52e9 * t))^2 + mean(out * sin(2 * pi * 2.52e9 * t))^2)
-let lower = -30 + (db(fund1) - db(im3lo)) / 2
-let upper = -30 + (db(fund2) - db(im3hi)) / 2
-let worst = lower
-if upper < lower
-  let worst = upper
-end
-echo "dev_iip3_dbm = $&worst"
 .endc
 
 .end

@@ -60,14 +60,6 @@ let s22i = imag(s22)
 set wr_singlescale
 set wr_vecnames
 wrdata stability.txt s11r s11i s21r s21i s12r s12i s22r s22i
-
-* mu of the input port, D = S11 S22 - S12 S21, |S22 - D conj(S11)| in parts
-let dr = s11r * s22r - s11i * s22i - (s12r * s21r - s12i * s21i)
-let di = s11r * s22i + s11i * s22r - (s12r * s21i + s12i * s21r)
-let xr = s22r - (dr * s11r + di * s11i)
-let xi = s22i - (di * s11r - dr * s11i)
-let mu = (1 - s11r^2 - s11i^2) / (sqrt(xr^2 + xi^2) + mag(s12 * s21))
-meas ac dev_mu_min min mu
 .endc
 
 .end

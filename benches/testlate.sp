@@ -99,10 +99,10 @@ save v(tone) v(xdut.strobe) v(xdut.det) v(xdut.rep) v(pass) v(vdd) v(ref) v(trac
 run
 
 * meter reading when the hold starts, and its drift since the start
-meas tran dev_ref_v find v(ref) when v(track)=0.5 fall=1
-meas tran dev_ref_start_v find v(ref) at=0
-let drift = 1000*(dev_ref_v - dev_ref_start_v)
-echo "dev_ref_drift_mv = $&drift"
+meas tran ref_read_v find v(ref) when v(track)=0.5 fall=1
+meas tran ref_start_v find v(ref) at=0
+let drift = 1000*(ref_read_v - ref_start_v)
+echo "ref_drift_mv = $&drift"
 
 let strobe = v(xdut.strobe)
 let det    = v(xdut.det)
@@ -111,8 +111,8 @@ let rep    = v(xdut.rep)
 let last = length(time) - 1
 let late_rise = 1000*(det[last] - rep[last])
 let late_pass = pass[last]
-echo "dev_late_rise_mv = $&late_rise"
-echo "dev_late_pass_v = $&late_pass"
+echo "late_rise_mv = $&late_rise"
+echo "late_pass_v = $&late_pass"
 
 set wr_singlescale
 set wr_vecnames

@@ -97,10 +97,10 @@ save v(tone) v(xdut.strobe) v(xdut.det) v(xdut.rep) v(pass) v(vdd) v(ref) v(trac
 run
 
 * meter reading when the hold starts, and its drift since the start
-meas tran dev_ref_v find v(ref) when v(track)=0.5 fall=1
-meas tran dev_ref_start_v find v(ref) at=0
-let drift = 1000*(dev_ref_v - dev_ref_start_v)
-echo "dev_ref_drift_mv = $&drift"
+meas tran ref_read_v find v(ref) when v(track)=0.5 fall=1
+meas tran ref_start_v find v(ref) at=0
+let drift = 1000*(ref_read_v - ref_start_v)
+echo "ref_drift_mv = $&drift"
 
 let strobe = v(xdut.strobe)
 let det    = v(xdut.det)

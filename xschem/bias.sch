@@ -299,8 +299,8 @@ T {Start-up of the reference, as M5 to M7.} 1980 600 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M19
 l=1u
-w=16u
-ng=1
+w=32u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -310,7 +310,7 @@ C {lab_pin.sym} 1980 -300 0 0 {name=l82 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2020 -270 0 1 {name=l83 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 2020 -300 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -160 0 0 {name=M20
-l=1u
+l=4u
 w=4u
 ng=1
 m=1
@@ -330,8 +330,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2100 -90 0 0 {name=l89 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 2100 -30 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {A sink of M20's size (4 um / 1 um)
-in the detector carries M19's current.} 1960 0 0 0 0.2 0.2 {}
+T {M19 at twice M13 gives 8 uA at tt. The
+detector sinks copy M20 (4 um / 4 um),
+so each follower carries M19's current.} 1960 0 0 0 0.2 0.2 {}
 
 T {Estimated wire loads} 2600 -400 0 0 0.3 0.3 {}
 C {capa.sym} 2600 -160 0 0 {name=Cw1

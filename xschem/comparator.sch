@@ -8,6 +8,7 @@ T {============================================================
 comparator.sch        StrongARM comparator with SR output latch
 ============================================================} -400 -460 0 0 0.4 0.4 {}
 T {MOS junction areas are left unset, so the kit subcircuit estimates them from w and ng} -400 -320 0 0 0.3 0.3 {}
+T {The MOS instances of the clear pulse, SR latch, latch-node buffers and twin driver were typed out by schblocks.py} -400 -290 0 0 0.3 0.3 {}
 T {ports} -400 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 1 {name=p1 lab=inp}
 C {iopin.sym} -400 -160 0 1 {name=p2 lab=inn}
@@ -19,7 +20,7 @@ C {iopin.sym} -400 0 0 1 {name=p6 lab=vss}
 T {clock buffer} 0 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
 l=0.13u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -30,7 +31,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -41,8 +42,8 @@ C {lab_pin.sym} 20 130 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M3
 l=0.13u
-w=16u
-ng=4
+w=4u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -52,8 +53,8 @@ C {lab_pin.sym} 220 30 0 0 {name=l11 sig_type=std_logic lab=clk_int}
 C {lab_pin.sym} 220 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M4
 l=0.13u
-w=8u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -65,71 +66,117 @@ C {lab_pin.sym} 220 100 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {clear pulse at the start of evaluation} 400 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M5
 l=0.5u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l201 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l202 sig_type=std_logic lab=clk_b}
-C {lab_pin.sym} 420 30 0 0 {name=l203 sig_type=std_logic lab=delay_a}
-C {lab_pin.sym} 420 0 0 0 {name=l204 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 -30 0 0 {name=l501 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l502 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 420 30 0 0 {name=l503 sig_type=std_logic lab=delay_1}
+C {lab_pin.sym} 420 0 0 0 {name=l504 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M6
-l=0.5u
+l=1u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 420 70 0 0 {name=l205 sig_type=std_logic lab=delay_a}
-C {lab_pin.sym} 380 100 0 0 {name=l206 sig_type=std_logic lab=clk_b}
-C {lab_pin.sym} 420 130 0 0 {name=l207 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 100 0 0 {name=l208 sig_type=std_logic lab=vss}
-T {long devices set the pulse width} 360 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M7
+C {lab_pin.sym} 420 70 0 0 {name=l505 sig_type=std_logic lab=delay_1}
+C {lab_pin.sym} 380 100 0 0 {name=l506 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 420 130 0 0 {name=l507 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 100 0 0 {name=l508 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M42
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l509 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l510 sig_type=std_logic lab=delay_1}
+C {lab_pin.sym} 620 30 0 0 {name=l511 sig_type=std_logic lab=delay_2}
+C {lab_pin.sym} 620 0 0 0 {name=l512 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M43
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 620 70 0 0 {name=l513 sig_type=std_logic lab=delay_2}
+C {lab_pin.sym} 580 100 0 0 {name=l514 sig_type=std_logic lab=delay_1}
+C {lab_pin.sym} 620 130 0 0 {name=l515 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 100 0 0 {name=l516 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M44
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l517 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 0 0 0 {name=l518 sig_type=std_logic lab=delay_2}
+C {lab_pin.sym} 820 30 0 0 {name=l519 sig_type=std_logic lab=delay_a}
+C {lab_pin.sym} 820 0 0 0 {name=l520 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M45
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 820 70 0 0 {name=l521 sig_type=std_logic lab=delay_a}
+C {lab_pin.sym} 780 100 0 0 {name=l522 sig_type=std_logic lab=delay_2}
+C {lab_pin.sym} 820 130 0 0 {name=l523 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 100 0 0 {name=l524 sig_type=std_logic lab=vss}
+T {Three slow stages give a 0.5 to 1.1 ns pulse,
+long enough for the SR latch to flip at every corner} 400 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M7
 l=0.13u
 w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l209 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l210 sig_type=std_logic lab=clk_b}
-C {lab_pin.sym} 620 30 0 0 {name=l211 sig_type=std_logic lab=clear_mid}
-C {lab_pin.sym} 620 0 0 0 {name=l212 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M8
+C {lab_pin.sym} 1020 -30 0 0 {name=l525 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 0 0 0 {name=l526 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 1020 30 0 0 {name=l527 sig_type=std_logic lab=clear_mid}
+C {lab_pin.sym} 1020 0 0 0 {name=l528 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 100 0 0 {name=M8
 l=0.13u
 w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 620 70 0 0 {name=l213 sig_type=std_logic lab=clear_mid}
-C {lab_pin.sym} 580 100 0 0 {name=l214 sig_type=std_logic lab=delay_a}
-C {lab_pin.sym} 620 130 0 0 {name=l215 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 620 100 0 0 {name=l216 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M9
+C {lab_pin.sym} 1020 70 0 0 {name=l529 sig_type=std_logic lab=clear_mid}
+C {lab_pin.sym} 980 100 0 0 {name=l530 sig_type=std_logic lab=delay_a}
+C {lab_pin.sym} 1020 130 0 0 {name=l531 sig_type=std_logic lab=clear}
+C {lab_pin.sym} 1020 100 0 0 {name=l532 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M9
 l=0.13u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l217 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 780 0 0 0 {name=l218 sig_type=std_logic lab=clk_b}
-C {lab_pin.sym} 820 30 0 0 {name=l219 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 0 0 0 {name=l220 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M10
+C {lab_pin.sym} 1220 -30 0 0 {name=l533 sig_type=std_logic lab=clear}
+C {lab_pin.sym} 1180 0 0 0 {name=l534 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 1220 30 0 0 {name=l535 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 0 0 0 {name=l536 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M10
 l=0.13u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l221 sig_type=std_logic lab=clear}
-C {lab_pin.sym} 980 0 0 0 {name=l222 sig_type=std_logic lab=delay_a}
-C {lab_pin.sym} 1020 30 0 0 {name=l223 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=l224 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 70 0 0 {name=l537 sig_type=std_logic lab=clear}
+C {lab_pin.sym} 1180 100 0 0 {name=l538 sig_type=std_logic lab=delay_a}
+C {lab_pin.sym} 1220 130 0 0 {name=l539 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 100 0 0 {name=l540 sig_type=std_logic lab=vss}
+
 T {StrongARM latch} 0 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 450 0 0 {name=M13
 l=0.25u
@@ -138,6 +185,8 @@ ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
+T {latch PMOS, little
+offset weight} -200 400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 420 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 450 0 0 {name=l50 sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 20 480 0 0 {name=l51 sig_type=std_logic lab=latch_p}
@@ -154,18 +203,19 @@ C {lab_pin.sym} 280 450 0 0 {name=l54 sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} 320 480 0 0 {name=l55 sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 320 450 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M15
-l=0.25u
+l=0.5u
 w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
+T {2 um2 latch NMOS} -200 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 0 {name=l57 sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} -20 600 0 0 {name=l58 sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 20 630 0 0 {name=l59 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 20 600 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M16
-l=0.25u
+l=0.5u
 w=4u
 ng=2
 m=1
@@ -182,6 +232,8 @@ ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
+T {20 um2 each, L 0.5 um,
+for a 1.2 mV pair offset} -200 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 720 0 0 {name=l65 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} -20 750 0 0 {name=l66 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 780 0 0 {name=l67 sig_type=std_logic lab=tail}
@@ -198,12 +250,16 @@ C {lab_pin.sym} 280 750 0 0 {name=l70 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 780 0 0 {name=l71 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 750 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 900 0 0 {name=M19
-l=0.13u
-w=10u
-ng=2
+l=1u
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
+T {Weak tail on purpose. The slow integration
+gives the input pair gain before the latch
+NMOS turn on, which divides their offset
+by about five.} -400 880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 170 870 0 0 {name=l73 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 130 900 0 0 {name=l74 sig_type=std_logic lab=clk_int}
 C {lab_pin.sym} 170 930 0 0 {name=l75 sig_type=std_logic lab=vss}
@@ -217,9 +273,9 @@ ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 620 770 0 0 {name=l149 sig_type=std_logic lab=clk_int}
+C {lab_pin.sym} 620 770 0 0 {name=l149 sig_type=std_logic lab=cancel}
 C {lab_pin.sym} 580 800 0 0 {name=l150 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 620 830 0 0 {name=l151 sig_type=std_logic lab=clk_int}
+C {lab_pin.sym} 620 830 0 0 {name=l151 sig_type=std_logic lab=cancel}
 C {lab_pin.sym} 620 800 0 0 {name=l152 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M37
 l=0.5u
@@ -228,14 +284,37 @@ ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 820 770 0 0 {name=l153 sig_type=std_logic lab=clk_int}
+C {lab_pin.sym} 820 770 0 0 {name=l153 sig_type=std_logic lab=cancel}
 C {lab_pin.sym} 780 800 0 0 {name=l154 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 820 830 0 0 {name=l155 sig_type=std_logic lab=clk_int}
+C {lab_pin.sym} 820 830 0 0 {name=l155 sig_type=std_logic lab=cancel}
 C {lab_pin.sym} 820 800 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {Each input pair device has a twin whose channel is on
-during precharge and off during evaluation, so the gate
-charge it returns cancels the charge the input device
-takes when the tail and drains fall} 600 860 0 0 0.2 0.2 {}
+T {Each input device has a twin whose channel is on during
+precharge and off during evaluation, so the gate charge it
+returns cancels the charge the input device takes when the
+tail and drains fall. The weak driver slows the release to
+the pace of the current-limited tail.} 600 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=M40
+l=0.3u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1020 770 0 0 {name=l401 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 800 0 0 {name=l402 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 1020 830 0 0 {name=l403 sig_type=std_logic lab=cancel}
+C {lab_pin.sym} 1020 800 0 0 {name=l404 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=M41
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1020 870 0 0 {name=l405 sig_type=std_logic lab=cancel}
+C {lab_pin.sym} 980 900 0 0 {name=l406 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 1020 930 0 0 {name=l407 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 900 0 0 {name=l408 sig_type=std_logic lab=vss}
 
 T {precharge} 600 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 450 0 0 {name=M20

@@ -21,14 +21,14 @@ C {iopin.sym} -400 -220 0 1 {name=p8 lab=vss}
 T {detector follower} 0 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1
 model=cap_cmim
-w=18e-6
-l=18e-6
+w=13e-6
+l=13e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 sig_type=std_logic lab=gate_det}
-T {coupling ratio 0.8
-with the gate} -120 -340 0 0 0.2 0.2 {}
+T {0.26 pF, coupling ratio near 0.78,
+so the rise at tt stays below 50 mV} -120 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=R1
 w=0.5e-6
 l=7e-6
@@ -37,12 +37,14 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
+T {21 kohm, far above the
+gate reactance at 2.44 GHz} 120 -460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 -430 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 -370 0 0 {name=l4 sig_type=std_logic lab=gate_det}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=M1
-l=0.5u
-w=28u
-ng=4
+l=0.35u
+w=58u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -50,23 +52,27 @@ C {lab_pin.sym} 220 -280 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 -250 0 0 {name=l6 sig_type=std_logic lab=gate_det}
 C {lab_pin.sym} 220 -220 0 0 {name=l7 sig_type=std_logic lab=source_det}
 C {lab_pin.sym} 220 -250 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {14 um2 gate for matching,
-weak inversion} 240 -320 0 0 0.2 0.2 {}
+T {20 um2 for matching,
+weak inversion at 8 uA} 240 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -150 0 0 {name=C3
 model=cap_cmim
 w=18e-6
 l=18e-6
 m=1
 spiceprefix=X}
+T {hold cap, limits the
+2.44 GHz ripple} 320 -210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -180 0 0 {name=l9 sig_type=std_logic lab=source_det}
 C {lab_pin.sym} 300 -120 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -50 0 0 {name=M3
-l=2u
-w=2u
+l=4u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
+T {16 um2 for current
+matching, 8 uA} 240 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -80 0 0 {name=l11 sig_type=std_logic lab=source_det}
 C {lab_pin.sym} 180 -50 0 0 {name=l12 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 220 -20 0 0 {name=l13 sig_type=std_logic lab=sink_det}
@@ -78,18 +84,22 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
+T {sink off while en
+is low} 240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 70 0 0 {name=l15 sig_type=std_logic lab=sink_det}
 C {lab_pin.sym} 180 100 0 0 {name=l16 sig_type=std_logic lab=en}
 C {lab_pin.sym} 220 130 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 100 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 400 -150 0 0 {name=R3
 w=1e-6
-l=2.8e-6
+l=1.3e-6
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1}
+T {2 kohm, sized for
+settling at ss_cold} 420 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -180 0 0 {name=l19 sig_type=std_logic lab=source_det}
 C {lab_pin.sym} 400 -120 0 0 {name=l20 sig_type=std_logic lab=det}
 C {sg13g2_pr/cap_cmim.sym} 500 -150 0 0 {name=C5
@@ -98,14 +108,17 @@ w=36e-6
 l=37e-6
 m=1
 spiceprefix=X}
+T {2 pF absorbs the
+strobe kickback} 520 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -180 0 0 {name=l21 sig_type=std_logic lab=det}
 C {lab_pin.sym} 500 -120 0 0 {name=l22 sig_type=std_logic lab=vss}
 
 T {replica follower} 800 -560 0 0 0.3 0.3 {}
+T {every device matches its twin in the detector half} 800 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -400 0 0 {name=C2
 model=cap_cmim
-w=18e-6
-l=18e-6
+w=13e-6
+l=13e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 -430 0 0 {name=l31 sig_type=std_logic lab=vss}
@@ -121,9 +134,9 @@ m=1}
 C {lab_pin.sym} 900 -430 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 -370 0 0 {name=l34 sig_type=std_logic lab=gate_rep}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -250 0 0 {name=M2
-l=0.5u
-w=28u
-ng=4
+l=0.35u
+w=58u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -140,8 +153,8 @@ spiceprefix=X}
 C {lab_pin.sym} 1100 -180 0 0 {name=l39 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1100 -120 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -50 0 0 {name=M4
-l=2u
-w=2u
+l=4u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -163,7 +176,7 @@ C {lab_pin.sym} 1020 130 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 100 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1200 -150 0 0 {name=R4
 w=1e-6
-l=2.8e-6
+l=1.3e-6
 model=rhigh
 body=vss
 spiceprefix=X
