@@ -11,7 +11,7 @@ PYTHON   ?= python3
 XSCHEM   := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists rtl test typical coil clean
+.PHONY: all netlists rtl test typical review coil clean
 
 all: netlists rtl
 
@@ -40,7 +40,15 @@ test: all
 # the whole front end at the typical corner, figures only
 typical: all
 	@for bench in ac noise iip3 chain stability startup testmode testquiet; do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# design-review runs that no row judges, at every corner
+review: all
+	@for bench in supply trip testlate; do \
+	  for corner in tt ss_hot ss_cold ff_cold; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
 	done
 
 # L and Q of the three coils at 2.44 GHz

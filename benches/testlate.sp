@@ -26,7 +26,8 @@ Test mode with the tone started after the tone strobes
 .param t_stop     = {t_resume + 14*period}
 .param force_step = 10m
 .param tone_dbm   = -25
-.param tone_amp   = {sqrt(8*50*1e-3*pow(10, tone_dbm/10))}
+.param tone_level = {tone_dbm}
+.param tone_amp   = {sqrt(8*50*1e-3*pow(10, tone_level/10))}
 
 * -----------------------------------------------------------------------------
 * Front end

@@ -24,7 +24,8 @@ Test mode with a -25 dBm tone started in a clock pause
 .param t_stop     = {t_resume + 6*period + 40n}
 .param force_step = 10m
 .param tone_dbm   = -25
-.param tone_amp   = {sqrt(8*50*1e-3*pow(10, tone_dbm/10))}
+.param tone_level = {tone_dbm}
+.param tone_amp   = {sqrt(8*50*1e-3*pow(10, tone_level/10))}
 
 * -----------------------------------------------------------------------------
 * Front end

@@ -188,6 +188,31 @@ def strobe_edges(time, strobe, vdd):
     return [interpolate_crossing(time, strobe - 0.5 * vdd, index, 0.0) for index in rising]
 
 
+def trip_figures(time, strobe, det, rep, q, vdd, read_after=24e-9):
+    """Comparator trip point from decisions against the input before each strobe."""
+    difference = det - rep
+    edges = strobe_edges(time, strobe, vdd)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two strobes")
+    if edges[0] - BEFORE_EDGE < time[0] or edges[-1] + read_after > time[-1]:
+        raise MeasureError("a strobe lies at the edge of the record")
+
+    inputs = np.array([np.interp(edge - BEFORE_EDGE, time, difference) for edge in edges])
+    decisions = np.array([np.interp(edge + read_after, time, q)
+                          > 0.5 * np.interp(edge + read_after, time, vdd) for edge in edges])
+    if decisions.all() or not decisions.any():
+        raise MeasureError("every decision is the same, so the trip point lies outside the steps")
+    highest_low = inputs[~decisions].max()
+    lowest_high = inputs[decisions].min()
+    if highest_low >= lowest_high:
+        raise MeasureError("the decisions are not monotonic in the input")
+
+    kick = max(abs(float(np.interp(edge + AFTER_EDGE, time, difference))
+                   - float(np.interp(edge - BEFORE_EDGE, time, difference))) for edge in edges)
+    return {"trip_mv": 0.5 * (highest_low + lowest_high) * 1e3,
+            "step_mv": (lowest_high - highest_low) * 1e3, "kick_mv": kick * 1e3}
+
+
 def sequence_figures(time, tone, strobe, det, rep, pass_level, vdd):
     """Detector rise, settling and flags of one test sequence."""
     difference = det - rep
@@ -279,6 +304,10 @@ def run(bench, folder, file_name, tone_dbm):
         frequency, table = read_table(path, ["zmag"])
         largest, quality = supply_figures(frequency, table["zmag"])
         return {"zmax_ohm": largest, "resonance_q": quality}
+
+    if bench == "trip":
+        time, table = read_table(path, ["strobe", "det", "rep", "q", "vdd"])
+        return trip_figures(time, table["strobe"], table["det"], table["rep"], table["q"], table["vdd"])
 
     if bench == "startup":
         time, table = read_table(path, ["vdd", "isup"])

@@ -262,6 +262,54 @@ def test_testmode_without_a_tone_fails(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Comparator trip point
+# -----------------------------------------------------------------------------
+
+def trip_record(levels, trip=0.4e-3, flip=None):
+    """One strobe for each input level, q set where the input is above the trip."""
+    time = uneven_time(50e-9 * (len(levels) + 1), step=20e-12)
+    strobe, q = np.zeros_like(time), np.zeros_like(time)
+    difference = np.zeros_like(time)
+    for index, level in enumerate(levels):
+        edge = 50e-9 * (index + 0.5)
+        span = (time >= edge - 25e-9) & (time < edge + 25e-9)
+        difference[span] = level
+        strobe[(time >= edge) & (time < edge + 12e-9)] = 1.2
+        decided = level > trip if index != flip else level <= trip
+        q[(time >= edge + 2e-9) & (time < edge + 50e-9)] = 1.2 if decided else 0.0
+        # the strobe kicks the input 0.2 mV once it has been read
+        difference[(time >= edge + 0.1e-9) & (time < edge + 5e-9)] += 0.2e-3
+    rep = np.full_like(time, 0.9)
+    return time, strobe, rep + difference, rep, q, np.full_like(time, 1.2)
+
+
+@pytest.mark.parametrize("levels", [np.arange(6, -7, -1) * 1e-3, np.arange(-6, 7, 1) * 1e-3])
+def test_trip_point_in_both_step_orders(levels):
+    figures = measure.trip_figures(*trip_record(levels), read_after=20e-9)
+    assert figures["trip_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["step_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["kick_mv"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_trip_point_sign():
+    levels = np.arange(6, -7, -1) * 1e-3
+    assert measure.trip_figures(*trip_record(levels, trip=-2.4e-3), read_after=20e-9)["trip_mv"] == \
+        pytest.approx(-2.5, abs=1e-6)
+
+
+def test_trip_point_refuses_a_stray_decision():
+    levels = np.arange(6, -7, -1) * 1e-3
+    with pytest.raises(MeasureError):
+        measure.trip_figures(*trip_record(levels, flip=2), read_after=20e-9)
+
+
+def test_trip_point_needs_both_decisions():
+    levels = np.arange(6, 0, -1) * 1e-3
+    with pytest.raises(MeasureError):
+        measure.trip_figures(*trip_record(levels), read_after=20e-9)
+
+
+# -----------------------------------------------------------------------------
 # Bad input
 # -----------------------------------------------------------------------------
 
