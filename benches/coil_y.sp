@@ -17,8 +17,8 @@ x12    p12  p22     ground  coil k={k}
 .ends ytest
 
 xload   0  ytest k=1
-xgate   0  ytest k={7.0/6.05}
-xsource 0  ytest k={0.5/6.05}
+xgate   0  ytest k={6.0/6.05}
+xsource 0  ytest k={0.65/6.05}
 
 .control
 set num_threads=1

@@ -47,8 +47,8 @@ The table below holds one row for each finding.
        cap_cmim filter.
      - ``supply`` (vdd impedance from 0.1 to 20 GHz with the lead) at every
        corner, and ``stability``, ``ac`` and ``iip3`` at every corner
-     - Largest vdd impedance from 1 to 4 GHz: 3.50 ohm (tt), 3.18 ohm
-       (ss_hot), 3.21 ohm (ss_cold), 3.94 ohm (ff_cold). No resonance above
+     - Largest vdd impedance from 1 to 4 GHz: 3.49 ohm (tt), 3.18 ohm
+       (ss_hot), 3.21 ohm (ss_cold), 3.93 ohm (ff_cold). No resonance above
        1.5 GHz at any corner. Smallest mu 1.205 (ss_cold). Worst IIP3
        -6.75 dBm (ss_cold).
    * - R2
@@ -83,7 +83,8 @@ The table below holds one row for each finding.
        strobes; ``testquiet``
      - ``testmode`` passes at every corner and in all 20 samples.
        ``testlate`` leaves ``pass`` clear at tt, ss_hot, ss_cold and
-       ff_cold, with the detector risen by 48.4 mV (tt) at the end.
+       ff_cold, although ``det`` stands 39.7 mV above ``rep`` at the end of
+       the record (tt).
        ``testquiet`` leaves ``pass`` clear at every corner and in every
        sample.
    * - R4

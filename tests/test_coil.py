@@ -67,7 +67,7 @@ def ngspice_tables(tmp_path_factory):
     return work / "build" / "coil"
 
 
-@pytest.mark.parametrize("name, henry", [("load", 6.05e-9), ("gate", 7.0e-9), ("source", 0.5e-9)])
+@pytest.mark.parametrize("name, henry", [("load", 6.05e-9), ("gate", 6.0e-9), ("source", 0.65e-9)])
 def test_spice_model_q_and_l(ngspice_tables, name, henry, capsys):
     assert coil.main([str(ngspice_tables / f"{name}.txt")]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
