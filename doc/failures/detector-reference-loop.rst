@@ -17,5 +17,4 @@ afford.
 Fix
 ---
 The detector reference is a weak-inversion Vgs/R loop with its own start-up.
-It fits in 1.08 V, and its current rises at cold (4.0 uA at tt, 5.0 uA at
-ss_cold).
+It fits in 1.08 V, and its current rises at cold.

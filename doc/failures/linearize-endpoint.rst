@@ -3,7 +3,7 @@ Repeated end sample leaks DC into the IM3 bins
 
 Symptom
 -------
-A quick IIP3 estimate made with ngspice's ``fourier`` data disagreed with the
+In a sizing run, a quick IIP3 estimate made in the deck disagreed with the
 measurement module by about 6 dB.
 
 Cause
