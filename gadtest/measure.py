@@ -147,7 +147,7 @@ def start_us(time, vdd, current):
     if np.ptp(current[tail]) > 0.02 * final_current:
         raise MeasureError("the current has not settled at the end of the record")
 
-    supply_at = crossing_after(time, vdd, 0.9 * vdd[-1], 0.0, rising=True)
+    supply_at = first_rise(time, vdd, 0.9 * vdd[-1])
     below = np.nonzero(current < 0.9 * final_current)[0]
     if below.size == 0:
         current_at = time[0]
@@ -159,15 +159,13 @@ def start_us(time, vdd, current):
     return max(0.0, current_at - supply_at) * 1e6
 
 
-def crossing_after(time, signal, level, after, rising):
-    for index in range(1, time.size):
-        if time[index] < after:
-            continue
-        before, now = signal[index - 1], signal[index]
-        if (rising and before < level <= now) or (not rising and before > level >= now):
-            return interpolate_crossing(time, signal, index - 1, level)
-    direction = "rises through" if rising else "falls through"
-    raise MeasureError(f"the signal never {direction} {level:g}")
+def first_rise(time, signal, level):
+    """Time at which the signal first rises through a level."""
+    above = signal >= level
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    if rising.size == 0:
+        raise MeasureError(f"the signal never rises through {level:g}")
+    return interpolate_crossing(time, signal, rising[0], level)
 
 
 def interpolate_crossing(time, signal, index, level):
@@ -182,22 +180,36 @@ def interpolate_crossing(time, signal, index, level):
 # Test sequence
 # -----------------------------------------------------------------------------
 
-def strobe_edges(time, strobe, vdd):
+def strobe_edges(time, strobe, vdd, after=AFTER_EDGE):
+    """Rising strobe edges, each with room in the record around it."""
     high = strobe > 0.5 * vdd
     rising = np.nonzero(~high[:-1] & high[1:])[0]
-    return [interpolate_crossing(time, strobe - 0.5 * vdd, index, 0.0) for index in rising]
+    edges = [interpolate_crossing(time, strobe - 0.5 * vdd, index, 0.0) for index in rising]
+    if not edges:
+        raise MeasureError("the comparator was never strobed")
+    if edges[0] - BEFORE_EDGE < time[0] or edges[-1] + after > time[-1]:
+        raise MeasureError("a strobe lies at the edge of the record")
+    return edges
+
+
+def level_before(time, difference, edge):
+    return float(np.interp(edge - BEFORE_EDGE, time, difference))
+
+
+def largest_kick(time, difference, edges):
+    """Largest change of the input across a strobe, from before it to just after."""
+    return max(abs(float(np.interp(edge + AFTER_EDGE, time, difference))
+                   - level_before(time, difference, edge)) for edge in edges)
 
 
 def trip_figures(time, strobe, det, rep, q, vdd, read_after=24e-9):
     """Comparator trip point from decisions against the input before each strobe."""
     difference = det - rep
-    edges = strobe_edges(time, strobe, vdd)
+    edges = strobe_edges(time, strobe, vdd, after=read_after)
     if len(edges) < 2:
         raise MeasureError("fewer than two strobes")
-    if edges[0] - BEFORE_EDGE < time[0] or edges[-1] + read_after > time[-1]:
-        raise MeasureError("a strobe lies at the edge of the record")
 
-    inputs = np.array([np.interp(edge - BEFORE_EDGE, time, difference) for edge in edges])
+    inputs = np.array([level_before(time, difference, edge) for edge in edges])
     decisions = np.array([np.interp(edge + read_after, time, q)
                           > 0.5 * np.interp(edge + read_after, time, vdd) for edge in edges])
     if decisions.all() or not decisions.any():
@@ -207,20 +219,15 @@ def trip_figures(time, strobe, det, rep, q, vdd, read_after=24e-9):
     if highest_low >= lowest_high:
         raise MeasureError("the decisions are not monotonic in the input")
 
-    kick = max(abs(float(np.interp(edge + AFTER_EDGE, time, difference))
-                   - float(np.interp(edge - BEFORE_EDGE, time, difference))) for edge in edges)
     return {"trip_mv": 0.5 * (highest_low + lowest_high) * 1e3,
-            "step_mv": (lowest_high - highest_low) * 1e3, "kick_mv": kick * 1e3}
+            "step_mv": (lowest_high - highest_low) * 1e3,
+            "kick_mv": largest_kick(time, difference, edges) * 1e3}
 
 
 def sequence_figures(time, tone, strobe, det, rep, pass_level, vdd):
     """Detector rise, settling and flags of one test sequence."""
     difference = det - rep
     edges = strobe_edges(time, strobe, vdd)
-    if not edges:
-        raise MeasureError("the comparator was never strobed")
-    if edges[0] - BEFORE_EDGE < time[0] or edges[-1] + AFTER_EDGE > time[-1]:
-        raise MeasureError("a strobe lies at the edge of the record")
 
     on = np.nonzero(tone > 0.5)[0]
     tone_at = time[on[0]] if on.size else math.inf
@@ -228,13 +235,11 @@ def sequence_figures(time, tone, strobe, det, rep, pass_level, vdd):
     loud = [edge for edge in edges if edge > tone_at]
 
     def before(edge):
-        return float(np.interp(edge - BEFORE_EDGE, time, difference))
+        return level_before(time, difference, edge)
 
-    kick = max(abs(float(np.interp(edge + AFTER_EDGE, time, difference)) - before(edge))
-               for edge in edges)
     figures = {
         "pass_flag": 1 if pass_level[-1] > 0.5 * vdd[-1] else 0,
-        "kick_mv": kick * 1e3,
+        "kick_mv": largest_kick(time, difference, edges) * 1e3,
         "strobes": len(edges),
     }
     if quiet:
