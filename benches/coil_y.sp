@@ -5,6 +5,7 @@
 * =============================================================================
 
 .include spice/coil.spice
+.include spice/gadtest_lna.spice
 
 * Y11: port 1 driven, port 2 shorted. Y12: port 2 driven, port 1 shorted.
 .subckt ytest ground k=1
@@ -17,8 +18,8 @@ x12    p12  p22     ground  coil k={k}
 .ends ytest
 
 xload   0  ytest k=1
-xgate   0  ytest k={6.0/6.05}
-xsource 0  ytest k={0.65/6.05}
+xgate   0  ytest k={lg_henry/6.05n}
+xsource 0  ytest k={ls_henry/6.05n}
 
 .control
 set num_threads=1

@@ -2,11 +2,15 @@
 * gadtest_lna.spice     front end top level with test sequencer
 * =============================================================================
 
+* gate and source coils, read by the coil bench too
+.param lg_henry = 6.0n
+.param ls_henry = 0.65n
+
 .subckt gadtest_lna rfin rfout clk rst_n test_en ref tone_req pass done vdd vss
 
 * coils, outside the drawn core
-xlg   rfin   gate   vss  coil  k={6.0n/6.05n}
-xls   src    vss    vss  coil  k={0.65n/6.05n}
+xlg   rfin   gate   vss  coil  k={lg_henry/6.05n}
+xls   src    vss    vss  coil  k={ls_henry/6.05n}
 xld   vdd    out    vss  coil  k=1
 
 * amplifier path
