@@ -11,7 +11,12 @@ PYTHON   ?= python3
 XSCHEM   := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists rtl test typical review coil clean
+DRAWN    := lna bias buffer
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: all netlists rtl layout rules test typical coil clean
 
 all: netlists rtl
 
@@ -25,11 +30,28 @@ build/home/.xschem:
 	mkdir -p $@
 
 # -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+# each script draws its cell in the current folder and writes CELL.gds
+build/layout/%.gds: layout/%.tcl layout/gdsfix.py
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no GDS for $* (build/layout/$*.log)"; exit 1; }
+	$(PYTHON_EXE) layout/gdsfix.py $@
+
+# the kit's latch-up tie distance and wide-metal spacing, measured on the drawn blocks
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
 # unit tests, then every configuration in signoff/, then the open items
-test: all
+test: all layout rules
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -43,12 +65,74 @@ typical: all
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-# design-review runs that no row judges, at every corner
-review: all
-	@for bench in supply trip testlate; do \
-	  for corner in tt ss_hot ss_cold ff_cold; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-	  done; \
+# -----------------------------------------------------------------------------
+# Design-review runs, outside CI
+# -----------------------------------------------------------------------------
+
+REVIEW   := build/review
+CORNERS  := tt,ss_hot,ss_cold,ff_cold
+CROSSED  := ss_cold_rcbest,ss_hot_rcbest,ff_hot_lowv,ff_hot_lowv_rcworst,ff_cold_rcworst
+TONES    := -28,-30,-32,-34
+SPREAD   := -29,-30,-31,-32,-33
+PATCHED  := tests/patched.sh
+
+.PHONY: review crossings tripgain tripspread mismatch entry iip3levels slips startup-faults
+
+# runs that no row judges, at every corner
+review: all layout
+	signoff sim $(CONFIG) supply trip testlate --corner $(CORNERS) --out $(REVIEW)/review
+
+# the shortest bench of each block where the ranges cross
+crossings: all layout
+	signoff sim signoff/crossings/gadtest_lna_crossings.toml ac noise startup testquiet testmode \
+	  --corner $(CROSSED) --samples 0 --out $(REVIEW)/crossings
+
+# gain at which the flag trips with the test tone, nominal part
+tripgain: all layout
+	signoff sim $(CONFIG) ac --corner $(CORNERS) --samples 0 --out $(REVIEW)/trip-ac
+	signoff sim $(CONFIG) testmode --corner $(CORNERS) --samples 0 --at tone_dbm=$(TONES) \
+	  --out $(REVIEW)/trip-tone
+	$(PYTHON) -m gadtest.tripgain $(REVIEW)/trip-ac/spec/values.csv \
+	  $(REVIEW)/trip-tone/spec/values.csv | tee $(REVIEW)/tripgain.txt
+
+# the trip gain of the 20 mismatch samples at tt, in 1 dB tone steps
+tripspread: all layout
+	signoff sim $(CONFIG) ac --corner tt --samples 0 --out $(REVIEW)/spread-ac
+	signoff sim $(CONFIG) testmode --corner tt --samples 20 --at tone_dbm=$(SPREAD) \
+	  --out $(REVIEW)/spread-tone
+	$(PYTHON) -m gadtest.tripgain --samples $(REVIEW)/spread-ac/spec/values.csv \
+	  $(REVIEW)/spread-tone/spec/values.csv | tee $(REVIEW)/tripspread.txt
+
+# the test-mode rows over 20 samples where the rise and the quiet margin are least
+mismatch: all layout
+	signoff sim $(CONFIG) testmode testquiet --corner ss_hot,ff_cold --samples 20 \
+	  --out $(REVIEW)/mismatch
+
+# ref settling after test_en rises from normal operation
+entry: all layout
+	signoff sim $(CONFIG) testentry --corner ss_cold,ff_cold --out $(REVIEW)/entry
+
+# the intercept read at two tone levels
+iip3levels: all layout
+	signoff sim $(CONFIG) iip3 --corner tt,ss_cold --samples 0 --at tone_dbm=-30,-40 \
+	  --out $(REVIEW)/iip3levels
+
+# the gain screen against the planted slips of the design review
+slips: all
+	for slip in coil_rs out_cap; do \
+	  $(PATCHED) tests/faults/slip_$$slip.patch $(REVIEW)/slip-$$slip \
+	    signoff sim $(CONFIG) ac testmode testquiet --corner tt,ss_hot --samples 0 \
+	      --out ../out || exit 1; \
+	done
+	$(PATCHED) tests/faults/slip_m1_bias.patch $(REVIEW)/slip-m1_bias \
+	  signoff sim $(CONFIG) ac testmode testquiet --corner tt,ss_hot --samples 0 --schematic \
+	    --out ../out
+
+# the start-up watch with the Vgs/R loop's start-up device removed, and cut
+startup-faults: all
+	for fault in no_startup loop_cut; do \
+	  $(PATCHED) tests/faults/bias_$$fault.patch $(REVIEW)/startup-$$fault \
+	    signoff sim $(CONFIG) startup --corner tt,ss_cold --schematic --out ../out; \
 	done
 
 # L and Q of the three coils at 2.44 GHz

@@ -28,8 +28,9 @@ cmeter  meter   0       50p
 * -----------------------------------------------------------------------------
 
 * Each tone has -30 dBm available, Vs = sqrt(8 * 50 ohm * P).
-.param tone_dbm = -30
-.param tone_amp = {sqrt(8 * 50 * 1e-3 * 10**(tone_dbm / 10))}
+.param tone_dbm   = -30
+.param tone_level = {tone_dbm}
+.param tone_amp   = {sqrt(8 * 50 * 1e-3 * 10**(tone_level / 10))}
 vtone1  source  0       dc 0 sin(0 {tone_amp} 2.44e9)
 vtone2  second  source  dc 0 sin(0 {tone_amp} 2.48e9)
 rsrc    second  rfin    50

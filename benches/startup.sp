@@ -1,6 +1,6 @@
 * gadtest-lna startup: bias start-up on a 10 us supply ramp
 * =============================================================================
-* startup.sp            supply current after a ramp from 0 V
+* startup.sp            bias loops after a ramp from 0 V
 * =============================================================================
 
 .include $ROOT/spice/coil.spice
@@ -36,17 +36,19 @@ xcload  rfout   0       cap_cmim w=11.5u l=11.5u
 
 .control
 set num_threads=1
-save v(vdd) vsup#branch
+save v(vdd) vsup#branch v(xfe.xbias.nr) v(xfe.xbias.nx)
 
-* The bias loops set every branch current, so the supply current of the
-* whole front end follows the bias.
+* Each self-biased loop is watched at its own resistor, whose voltage
+* follows the loop's branch current; the supply current is kept as well.
 tran 10n 20u
 let vdd = v(vdd)
 let isup = -i(vsup)
+let gm_loop = v(xfe.xbias.nr)
+let vgs_loop = v(xfe.xbias.nx)
 
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt vdd isup
+wrdata startup.txt vdd isup gm_loop vgs_loop
 .endc
 
 .end

@@ -276,6 +276,24 @@ def settle_time(time, difference, tone_at, first_strobe, quiet_level, final_leve
     return smooth_time[outside[-1]] - tone_at
 
 
+def entry_figures(time, entry, ref, vdd, band=0.5e-3):
+    """Time for ref to settle within a band of its final level after test_en rises."""
+    entry_at = first_rise(time, entry - 0.5 * vdd, 0.0)
+    tail = time >= time[-1] - 0.05 * (time[-1] - time[0])
+    if not np.any(tail & (time > entry_at)):
+        raise MeasureError("no record after test_en rises")
+    final = float(np.mean(ref[tail]))
+    if np.ptp(ref[tail]) > band:
+        raise MeasureError("ref has not settled by the end of the record")
+
+    after = time > entry_at
+    outside = np.nonzero(after & (np.abs(ref - final) > band))[0]
+    settled_at = entry_at if outside.size == 0 else time[min(outside[-1] + 1, time.size - 1)]
+    return {"ref_normal_v": float(np.interp(entry_at, time, ref)),
+            "ref_final_v": final,
+            "entry_settle_us": (settled_at - entry_at) * 1e6}
+
+
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
@@ -315,8 +333,17 @@ def run(bench, folder, file_name, tone_dbm):
         return trip_figures(time, table["strobe"], table["det"], table["rep"], table["q"], table["vdd"])
 
     if bench == "startup":
-        time, table = read_table(path, ["vdd", "isup"])
-        return {"start_us": start_us(time, table["vdd"], table["isup"])}
+        time, table = read_table(path, ["vdd", "isup", "gm_loop", "vgs_loop"])
+        loops = {name: start_us(time, table["vdd"], table[name + "_loop"])
+                 for name in ("gm", "vgs")}
+        return {"start_gm_us": loops["gm"],
+                "start_vgs_us": loops["vgs"],
+                "supply_start_us": start_us(time, table["vdd"], table["isup"]),
+                "start_us": max(loops.values())}
+
+    if bench == "testentry":
+        time, table = read_table(path, ["entry", "ref", "vdd"])
+        return entry_figures(time, table["entry"], table["ref"], table["vdd"])
 
     if bench in ("testmode", "testquiet"):
         names = ["tone", "strobe", "det", "rep", "pass", "vdd"]
@@ -341,6 +368,9 @@ def main(argv=None):
     try:
         if not args.dir:
             raise MeasureError("no folder: give --dir or set SIGNOFF_DIR")
+        # a sweep of the deck's tone level reaches the script through signoff
+        if os.environ.get("SIGNOFF_TONE_DBM"):
+            args.tone_dbm = float(os.environ["SIGNOFF_TONE_DBM"])
         if args.bench in ("iip3", "chain") and args.tone_dbm is None:
             raise MeasureError(f"{args.bench} needs --tone-dbm")
         report(run(args.bench, args.dir, args.file, args.tone_dbm))

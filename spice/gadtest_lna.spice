@@ -3,7 +3,7 @@
 * =============================================================================
 
 * gate and source coils, read by the coil bench too
-.param lg_henry = 6.0n
+.param lg_henry = 5.4n
 .param ls_henry = 0.65n
 
 .subckt gadtest_lna rfin rfout clk rst_n test_en ref tone_req pass done vdd vss

@@ -190,6 +190,77 @@ def test_start_time_refuses_a_negative_or_unsettled_current():
         measure.start_us(*startup_record(tau=20e-6))
 
 
+def write_startup(folder, gm_tau, vgs_tau, vgs_final=50e-3):
+    time, vdd, supply = startup_record(tau=1e-6)
+    _, _, gm_loop = startup_record(tau=gm_tau, final=0.2)
+    _, _, vgs_loop = startup_record(tau=vgs_tau, final=vgs_final)
+    write_table(folder / "startup.txt", {"time": time, "vdd": vdd, "isup": supply,
+                                         "gm_loop": gm_loop, "vgs_loop": vgs_loop})
+
+
+def test_start_time_is_the_later_loop_in_either_order(tmp_path):
+    write_startup(tmp_path, gm_tau=1e-6, vgs_tau=2e-6)
+    figures = measure.run("startup", tmp_path, None, None)
+    assert figures["start_gm_us"] == pytest.approx(3.303, abs=0.01)
+    assert figures["start_vgs_us"] == pytest.approx(5.605, abs=0.01)
+    assert figures["start_us"] == pytest.approx(5.605, abs=0.01)
+
+    write_startup(tmp_path, gm_tau=2e-6, vgs_tau=1e-6)
+    figures = measure.run("startup", tmp_path, None, None)
+    assert figures["start_us"] == pytest.approx(5.605, abs=0.01)
+    assert figures["supply_start_us"] == pytest.approx(3.303, abs=0.01)
+
+
+def test_loop_that_never_starts_fails(tmp_path):
+    write_startup(tmp_path, gm_tau=1e-6, vgs_tau=1e-6, vgs_final=0.0)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.run("startup", tmp_path, None, None)
+
+
+def test_startup_record_without_a_loop_column_fails(tmp_path):
+    time, vdd, supply = startup_record()
+    write_table(tmp_path / "startup.txt", {"time": time, "vdd": vdd, "isup": supply})
+    with pytest.raises(MeasureError, match="missing column"):
+        measure.run("startup", tmp_path, None, None)
+
+
+# -----------------------------------------------------------------------------
+# Test-mode entry
+# -----------------------------------------------------------------------------
+
+def entry_record(tau=2e-6, high=0.3, final=0.9, stop=40e-6):
+    time = uneven_time(stop, step=20e-9)
+    entry = np.where(time > 1e-6, 1.2, 0.0)
+    ref = np.where(time > 1e-6, final + high * np.exp(-(time - 1e-6) / tau), final + high)
+    return time, entry, ref, np.full_like(time, 1.2)
+
+
+def test_entry_settling_of_a_first_order_fall():
+    # 0.3 V to 0.5 mV takes ln(600) time constants
+    figures = measure.entry_figures(*entry_record(tau=2e-6))
+    assert figures["entry_settle_us"] == pytest.approx(2e-6 * math.log(600) * 1e6, abs=0.03)
+    assert figures["ref_normal_v"] == pytest.approx(1.2, abs=2e-3)
+    assert figures["ref_final_v"] == pytest.approx(0.9, abs=1e-4)
+    assert measure.entry_figures(*entry_record(tau=4e-6, stop=80e-6))["entry_settle_us"] == pytest.approx(
+        4e-6 * math.log(600) * 1e6, abs=0.05)
+
+
+def test_entry_settling_of_a_rise_from_below():
+    figures = measure.entry_figures(*entry_record(tau=2e-6, high=-0.2))
+    assert figures["entry_settle_us"] == pytest.approx(2e-6 * math.log(400) * 1e6, abs=0.03)
+
+
+def test_entry_that_has_not_settled_fails():
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.entry_figures(*entry_record(tau=20e-6))
+
+
+def test_entry_without_test_en_rising_fails():
+    time, entry, ref, vdd = entry_record()
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.entry_figures(time, np.zeros_like(entry), ref, vdd)
+
+
 # -----------------------------------------------------------------------------
 # Test sequence
 # -----------------------------------------------------------------------------

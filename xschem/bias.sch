@@ -145,15 +145,42 @@ C {lab_pin.sym} 1420 -190 0 1 {name=l35 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 1380 -160 0 0 {name=l36 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 1420 -130 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 -160 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 -60 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 1500 -60 0 0 {name=C1a
 model=cap_cmim
-w=40e-6
-l=40e-6
+w=20e-6
+l=20e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1500 -90 0 0 {name=l39 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 1500 -30 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1540 -60 0 0 {name=C1b
+model=cap_cmim
+w=20e-6
+l=20e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1540 -90 0 0 {name=l97 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1540 -30 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1580 -60 0 0 {name=C1c
+model=cap_cmim
+w=20e-6
+l=20e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 -90 0 0 {name=l99 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1580 -30 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1620 -60 0 0 {name=C1d
+model=cap_cmim
+w=20e-6
+l=20e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -90 0 0 {name=l101 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1620 -30 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {M9 is one finger of the amplifier
 input device, which mirrors it 1:90.} 1360 0 0 0 0.2 0.2 {}
 
@@ -181,15 +208,42 @@ C {lab_pin.sym} 1720 -190 0 1 {name=l45 sig_type=std_logic lab=vbuf}
 C {lab_pin.sym} 1680 -160 0 0 {name=l46 sig_type=std_logic lab=vbuf}
 C {lab_pin.sym} 1720 -130 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 -160 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 -60 0 0 {name=C2
+C {sg13g2_pr/cap_cmim.sym} 1800 -60 0 0 {name=C2a
 model=cap_cmim
-w=40e-6
-l=40e-6
+w=20e-6
+l=20e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1800 -90 0 0 {name=l49 sig_type=std_logic lab=vbuf}
 C {lab_pin.sym} 1800 -30 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1840 -60 0 0 {name=C2b
+model=cap_cmim
+w=20e-6
+l=20e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1840 -90 0 0 {name=l103 sig_type=std_logic lab=vbuf}
+C {lab_pin.sym} 1840 -30 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1880 -60 0 0 {name=C2c
+model=cap_cmim
+w=20e-6
+l=20e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1880 -90 0 0 {name=l105 sig_type=std_logic lab=vbuf}
+C {lab_pin.sym} 1880 -30 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1920 -60 0 0 {name=C2d
+model=cap_cmim
+w=20e-6
+l=20e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 -90 0 0 {name=l107 sig_type=std_logic lab=vbuf}
+C {lab_pin.sym} 1920 -30 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {M11 is one finger of the
 buffer sink, which mirrors it 1:32.} 1660 0 0 0 0.2 0.2 {}
 
@@ -333,27 +387,3 @@ C {lab_pin.sym} 2100 -30 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {M19 at twice M13 gives 8 uA at tt. The
 detector sinks copy M20 (4 um / 4 um),
 so each follower carries M19's current.} 1960 0 0 0 0.2 0.2 {}
-
-T {Estimated wire loads} 2600 -400 0 0 0.3 0.3 {}
-C {capa.sym} 2600 -160 0 0 {name=Cw1
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2600 -190 0 0 {name=l91 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 2600 -130 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {capa.sym} 2700 -160 0 0 {name=Cw2
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2700 -190 0 0 {name=l93 sig_type=std_logic lab=vbuf}
-C {lab_pin.sym} 2700 -130 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {capa.sym} 2800 -160 0 0 {name=Cw3
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2800 -190 0 0 {name=l95 sig_type=std_logic lab=vdet}
-C {lab_pin.sym} 2800 -130 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {estimated wire load} 2580 -100 0 0 0.2 0.2 {}

@@ -44,12 +44,3 @@ C {lab_pin.sym} 20 130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {Sink, 32 unit fingers of the 4 um / 0.13 um
 mirror diode in the bias cell.} 80 70 0 0 0.2 0.2 {}
-
-C {capa.sym} 400 100 0 0 {name=Cw1
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 400 70 0 0 {name=l9 sig_type=std_logic lab=out}
-C {lab_pin.sym} 400 130 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {estimated wire load} 380 160 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ T {============================================================
 comparator.sch        StrongARM comparator with SR output latch
 ============================================================} -400 -460 0 0 0.4 0.4 {}
 T {MOS junction areas are left unset, so the kit subcircuit estimates them from w and ng} -400 -320 0 0 0.3 0.3 {}
-T {The MOS instances of the clear pulse, SR latch, latch-node buffers and twin driver were typed out by schblocks.py} -400 -290 0 0 0.3 0.3 {}
+T {The MOS instances of the clear pulse, SR latch, latch-node buffers and twin driver were typed out by schblocks.py, which prints them again} -400 -290 0 0 0.3 0.3 {}
 T {ports} -400 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 1 {name=p1 lab=inp}
 C {iopin.sym} -400 -160 0 1 {name=p2 lab=inn}

@@ -27,8 +27,19 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 sig_type=std_logic lab=gate_det}
-T {0.26 pF, coupling ratio near 0.78,
-so the rise at tt stays below 50 mV} -120 -340 0 0 0.2 0.2 {}
+T {0.26 pF, with C7 a gate divider} -120 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=C7
+model=cap_cmim
+w=8e-6
+l=8e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} -200 -430 0 0 {name=l71 sig_type=std_logic lab=gate_det}
+C {lab_pin.sym} -200 -370 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {divider to vss: the flag must trip
+between 9 and 11 dB of gain, so the
+coupling ratio drops from 0.78 to
+near 0.67 with the -25 dBm tone} -330 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=R1
 w=0.5e-6
 l=7e-6
@@ -123,6 +134,14 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 -430 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 -370 0 0 {name=l32 sig_type=std_logic lab=gate_rep}
+C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=C8
+model=cap_cmim
+w=8e-6
+l=8e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 600 -430 0 0 {name=l73 sig_type=std_logic lab=gate_rep}
+C {lab_pin.sym} 600 -370 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 900 -400 0 0 {name=R2
 w=0.5e-6
 l=7e-6

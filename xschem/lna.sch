@@ -47,17 +47,17 @@ C {lab_pin.sym} 20 -200 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {Wide enough that its Vgs leaves M1 0.45 V
 of drain voltage at ss_cold and 1.08 V.} -60 -310 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=C1[8:0]
 model=cap_cmim
-w=73e-6
-l=73e-6
+w=24.3e-6
+l=24.3e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} -200 -30 0 0 {name=l9 sig_type=std_logic lab=in}
 C {lab_pin.sym} -200 30 0 0 {name=l10 sig_type=std_logic lab=g1}
-T {DC block, 8 pF: 8 ohm at
-2.44 GHz, absorbed in Lg.} -300 60 0 0 0.2 0.2 {}
+T {DC block, 8 pF in nine 24.3 um units:
+8 ohm at 2.44 GHz, absorbed in Lg.} -300 60 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} -200 200 0 0 {name=R1
 w=0.5e-6
@@ -73,17 +73,9 @@ C {lab_pin.sym} -200 230 0 0 {name=l12 sig_type=std_logic lab=g1}
 T {Gate feed, 20 kohm: its noise costs
 about 0.03 dB of noise figure.} -300 260 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2
-model=cap_cmim
-w=8e-6
-l=8e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 200 -30 0 0 {name=l13 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 200 30 0 0 {name=l14 sig_type=std_logic lab=src}
-T {Cex, 97 fF: sets the real part
-of the input near 50 ohm.} 160 60 0 0 0.2 0.2 {}
+T {No Cex: the drawn gate wiring, the fingers
+and C1's bottom plate add the gate-source and
+gate-ground capacitance it stood for.} 160 0 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 200 -260 0 0 {name=R2
 w=0.5e-6
@@ -96,17 +88,18 @@ m=1
 }
 C {lab_pin.sym} 200 -290 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 -230 0 0 {name=l16 sig_type=std_logic lab=g2}
-C {sg13g2_pr/cap_cmim.sym} 200 -140 0 0 {name=C3
+C {sg13g2_pr/cap_cmim.sym} 200 -140 0 0 {name=C3[3:0]
 model=cap_cmim
-w=36.5e-6
-l=36.5e-6
+w=18.22e-6
+l=18.22e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 200 -170 0 0 {name=l17 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 200 -110 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {Cascode gate at vdd through 5 kohm and
-2 pF, so supply ripple at RF does not reach it.} 240 -230 0 0 0.2 0.2 {}
+2 pF (four 18.22 um units), so supply ripple
+at RF does not reach it.} 240 -230 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 800 -260 0 0 {name=R3
 w=4e-6
@@ -121,8 +114,8 @@ C {lab_pin.sym} 800 -290 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 -230 0 0 {name=l20 sig_type=std_logic lab=out}
 C {sg13g2_pr/cap_cmim.sym} 800 -140 0 0 {name=C4
 model=cap_cmim
-w=14e-6
-l=14e-6
+w=10e-6
+l=10e-6
 m=1
 spiceprefix=X
 }
@@ -130,78 +123,78 @@ C {lab_pin.sym} 800 -170 0 0 {name=l21 sig_type=std_logic lab=out}
 C {lab_pin.sym} 800 -110 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {De-Q resistor, 128 ohm: holds the output node Q
 near 1, so the gain follows rppd and the coil loss
-or a detuning costs little. C4 (0.3 pF) tunes the
-node to 2.44 GHz with the 6.05 nH load coil, the
-buffer gate and the detector coupling cap.} 840 -230 0 0 0.2 0.2 {}
+or a detuning costs little. C4 (0.16 pF) tunes the
+node with the 6.05 nH load coil, the buffer gate,
+the detector coupling cap and the drawn wiring.} 840 -230 0 0 0.2 0.2 {}
 
 T {Supply decoupling} -400 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -200 500 0 0 {name=C5
+C {sg13g2_pr/cap_cmim.sym} -200 500 0 0 {name=C5[8:0]
 model=cap_cmim
-w=80e-6
-l=80e-6
+w=26.63e-6
+l=26.63e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} -200 470 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 530 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -100 500 0 0 {name=C6
+C {sg13g2_pr/cap_cmim.sym} -100 500 0 0 {name=C6[8:0]
 model=cap_cmim
-w=80e-6
-l=80e-6
+w=26.63e-6
+l=26.63e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} -100 470 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 530 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C7
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C7[8:0]
 model=cap_cmim
-w=80e-6
-l=80e-6
+w=26.63e-6
+l=26.63e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 0 470 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 530 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=C8
+C {sg13g2_pr/cap_cmim.sym} 100 500 0 0 {name=C8[8:0]
 model=cap_cmim
-w=80e-6
-l=80e-6
+w=26.63e-6
+l=26.63e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 100 470 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 530 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 500 0 0 {name=C9
+C {sg13g2_pr/cap_cmim.sym} 200 500 0 0 {name=C9[8:0]
 model=cap_cmim
-w=80e-6
-l=80e-6
+w=26.63e-6
+l=26.63e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 200 470 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 530 0 0 {name=l32 sig_type=std_logic lab=damp}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C10
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C10[8:0]
 model=cap_cmim
-w=80e-6
-l=80e-6
+w=26.63e-6
+l=26.63e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 300 470 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 530 0 0 {name=l34 sig_type=std_logic lab=damp}
-C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=C11
+C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=C11[8:0]
 model=cap_cmim
-w=80e-6
-l=80e-6
+w=26.63e-6
+l=26.63e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 400 470 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 530 0 0 {name=l36 sig_type=std_logic lab=damp}
-C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=C12
+C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=C12[8:0]
 model=cap_cmim
-w=80e-6
-l=80e-6
+w=26.63e-6
+l=26.63e-6
 m=1
 spiceprefix=X
 }
@@ -218,44 +211,7 @@ m=1
 }
 C {lab_pin.sym} 600 470 0 0 {name=l39 sig_type=std_logic lab=damp}
 C {lab_pin.sym} 600 530 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {Four 9.6 pF caps straight across the supply and four behind 2.9 ohm.
+T {Four 9.6 pF caps straight across the supply and four behind 2.9 ohm,
+each drawn as nine 26.63 um units.
 With a 1 nH, 0.5 ohm supply lead the vdd node stays below 5 ohm from
 1 to 4 GHz, and the lead resonance falls near 0.6 GHz, damped by R4.} -200 570 0 0 0.2 0.2 {}
-
-T {Estimated wire loads} 1400 -160 0 0 0.3 0.3 {}
-C {capa.sym} 1400 0 0 0 {name=Cw1
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1400 -30 0 0 {name=l41 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1400 30 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 0 0 0 {name=Cw2
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1500 -30 0 0 {name=l43 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1500 30 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {capa.sym} 1600 0 0 0 {name=Cw3
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1600 -30 0 0 {name=l45 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1600 30 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {capa.sym} 1700 0 0 0 {name=Cw4
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1700 -30 0 0 {name=l47 sig_type=std_logic lab=src}
-C {lab_pin.sym} 1700 30 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {capa.sym} 1800 0 0 0 {name=Cw5
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1800 -30 0 0 {name=l49 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1800 30 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {estimated wire load} 1380 60 0 0 0.2 0.2 {}

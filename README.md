@@ -21,7 +21,7 @@ The signal path runs along the top and the test path below it. The three
 coils are pi models of a published spiral and sit outside the drawn core.
 
 ```
- rfin --[Lg 6.0 nH]--+ lna: DC block, M1 + M2 cascode ----- out --+--> buffer ----> rfout (200 fF)
+ rfin --[Lg 5.4 nH]--+ lna: DC block, M1 + M2 cascode ----- out --+--> buffer ----> rfout (200 fF)
                      |      de-Q rppd, damped decoupling     |    |
        src --[Ls 0.65 nH]-- vss          vdd --[Ld 6.05 nH]--+    +--> detector follower -- rhigh/cmim --> det --+
                                                                                                               |
