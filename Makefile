@@ -73,7 +73,7 @@ REVIEW   := build/review
 CORNERS  := tt,ss_hot,ss_cold,ff_cold
 CROSSED  := ss_cold_rcbest,ss_hot_rcbest,ff_hot_lowv,ff_hot_lowv_rcworst,ff_cold_rcworst
 TONES    := -28,-30,-32,-34
-SPREAD   := -29,-30,-31,-32,-33
+SPREAD   := -30,-31,-32,-33,-34
 PATCHED  := tests/patched.sh
 
 .PHONY: review crossings tripgain tripspread mismatch entry iip3levels slips startup-faults
@@ -87,25 +87,33 @@ crossings: all layout
 	signoff sim signoff/crossings/gadtest_lna_crossings.toml ac noise startup testquiet testmode \
 	  --corner $(CROSSED) --samples 0 --out $(REVIEW)/crossings
 
-# gain at which the flag trips with the test tone, nominal part
+# gain at which the flag trips with the test tone, nominal part; VIEW=--schematic
+# runs the drawn blocks from their schematics
+VIEW     :=
+VIEWNAME := $(if $(VIEW),schematic,extracted)
+TRIPAT   := $(CORNERS)
+
+# The tone sweeps miss rows at the low levels by design, so their exit status
+# is left to the script, which fails on any level that gave no flag.
 tripgain: all layout
-	signoff sim $(CONFIG) ac --corner $(CORNERS) --samples 0 --out $(REVIEW)/trip-ac
-	signoff sim $(CONFIG) testmode --corner $(CORNERS) --samples 0 --at tone_dbm=$(TONES) \
-	  --out $(REVIEW)/trip-tone
-	$(PYTHON) -m gadtest.tripgain $(REVIEW)/trip-ac/spec/values.csv \
-	  $(REVIEW)/trip-tone/spec/values.csv | tee $(REVIEW)/tripgain.txt
+	signoff sim $(CONFIG) ac --corner $(TRIPAT) --samples 0 $(VIEW) \
+	  --out $(REVIEW)/trip-ac-$(VIEWNAME)
+	-signoff sim $(CONFIG) testmode --corner $(TRIPAT) --samples 0 --at tone_dbm=$(TONES) $(VIEW) \
+	  --out $(REVIEW)/trip-tone-$(VIEWNAME)
+	$(PYTHON) -m gadtest.tripgain $(REVIEW)/trip-ac-$(VIEWNAME)/spec/values.csv \
+	  $(REVIEW)/trip-tone-$(VIEWNAME)/spec/values.csv | tee $(REVIEW)/tripgain-$(VIEWNAME).txt
 
 # the trip gain of the 20 mismatch samples at tt, in 1 dB tone steps
 tripspread: all layout
-	signoff sim $(CONFIG) ac --corner tt --samples 0 --out $(REVIEW)/spread-ac
-	signoff sim $(CONFIG) testmode --corner tt --samples 20 --at tone_dbm=$(SPREAD) \
+	signoff sim $(CONFIG) ac --corner tt --samples 0 $(VIEW) --out $(REVIEW)/spread-ac
+	-signoff sim $(CONFIG) testmode --corner tt --samples 20 --at tone_dbm=$(SPREAD) $(VIEW) \
 	  --out $(REVIEW)/spread-tone
 	$(PYTHON) -m gadtest.tripgain --samples $(REVIEW)/spread-ac/spec/values.csv \
 	  $(REVIEW)/spread-tone/spec/values.csv | tee $(REVIEW)/tripspread.txt
 
 # the test-mode rows over 20 samples where the rise and the quiet margin are least
 mismatch: all layout
-	signoff sim $(CONFIG) testmode testquiet --corner ss_hot,ff_cold --samples 20 \
+	signoff sim $(CONFIG) testmode testquiet --corner ss_hot,ff_cold --samples 20 $(VIEW) \
 	  --out $(REVIEW)/mismatch
 
 # ref settling after test_en rises from normal operation
@@ -114,15 +122,15 @@ entry: all layout
 
 # the intercept read at two tone levels
 iip3levels: all layout
-	signoff sim $(CONFIG) iip3 --corner tt,ss_cold --samples 0 --at tone_dbm=-30,-40 \
+	signoff sim $(CONFIG) iip3 --corner tt,ss_cold --samples 0 --at tone_dbm=-30,-40 $(VIEW) \
 	  --out $(REVIEW)/iip3levels
 
 # the gain screen against the planted slips of the design review
 slips: all
 	for slip in coil_rs out_cap; do \
 	  $(PATCHED) tests/faults/slip_$$slip.patch $(REVIEW)/slip-$$slip \
-	    signoff sim $(CONFIG) ac testmode testquiet --corner tt,ss_hot --samples 0 \
-	      --out ../out || exit 1; \
+	    signoff sim $(CONFIG) ac testmode testquiet --corner tt,ss_hot --samples 0 $(VIEW) \
+	      --out ../out || true; \
 	done
 	$(PATCHED) tests/faults/slip_m1_bias.patch $(REVIEW)/slip-m1_bias \
 	  signoff sim $(CONFIG) ac testmode testquiet --corner tt,ss_hot --samples 0 --schematic \

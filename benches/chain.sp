@@ -28,10 +28,12 @@ cmeter  meter   0       50p
 * RF source, front end and mixer load
 * -----------------------------------------------------------------------------
 
-* -30 dBm available from 50 ohm, switched on at 2 us
 .param tone_dbm = -30
 .param tone_amp = {sqrt(8 * 50 * 1e-3 * 10**(tone_dbm / 10))}
-vtone   source  0       dc 0 sin(0 {tone_amp} 2.44e9 2u)
+* -30 dBm available from 50 ohm, on from 2 us to 2.1 us, where the second
+* source cancels it (244 whole cycles later, so in phase)
+vtone   tone_on 0       dc 0 sin(0 {tone_amp} 2.44e9 2u)
+vstop   source  tone_on dc 0 sin(0 {-tone_amp} 2.44e9 2.1u)
 rsrc    source  rfin    50
 
 xfe     rfin rfout clk rst_n test_en ref tone_req pass done vdd 0 gadtest_lna
@@ -46,7 +48,10 @@ save v(rfout) v(supply) vsup#branch
 
 * The step is left to the truncation error, which holds it near 7 ps while
 * the tone runs, so only the record is put on a 2 ps grid.
-tran 1n 2.1u 2.049u
+* The tone stops at 2.1 us and the run goes on until the RF has died out, so
+* the drain currents that the post script splits by block are DC ones.
+tran 1n 2.13u 2.049u
+show n : ids > currents.txt
 
 setplot new
 let time = 2.05e-6 + 2e-12 * vector(25001)

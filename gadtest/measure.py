@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gadtest.supplysplit import supply_split
 from gadtest.table import MeasureError, read_table
 
 SOURCE_OHM   = 50.0
@@ -314,7 +315,9 @@ def run(bench, folder, file_name, tone_dbm):
     if bench == "chain":
         time, table = read_table(path, ["out", "vsup", "isup"])
         gain, power = chain_figures(time, table["out"], table["vsup"], table["isup"], tone_dbm)
-        return {"gain_db": gain, "power_mw": power}
+        folder = Path(folder)
+        split = supply_split(folder / "currents.txt", [folder / "run.sp", folder / "cells.spice"])
+        return {"gain_db": gain, "power_mw": power, **split}
 
     if bench == "stability":
         names = ["s11r", "s11i", "s21r", "s21i", "s12r", "s12i", "s22r", "s22i"]

@@ -116,8 +116,13 @@ def trip_gains(gains, sweep, rise_row, flag_row, threshold_mv=THRESHOLD_MV, test
     if not parts:
         raise MeasureError(f"no {flag_row} figures in the sweep")
 
+    tones = {tone for levels in parts.values() for tone, _, _ in levels}
     results = {}
     for (corner, sample), levels in sorted(parts.items()):
+        missing = tones - {tone for tone, _, _ in levels}
+        if missing:
+            raise MeasureError(f"{corner} sample {sample}: no flag at "
+                               f"{', '.join(f'{tone:g}' for tone in sorted(missing))} dBm")
         if corner not in gains:
             raise MeasureError(f"{corner}: no gain for this corner")
         try:

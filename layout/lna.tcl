@@ -302,8 +302,8 @@ rect m5 [expr {$ring_x2 - 0.4}] [expr {$yc + 2.6}] [expr {$c4_x + 0.5}] [expr {$
 
 set r3_x   [expr {$c4_x + 15.2 + 3.3}]
 set r3_out [expr {$r3_x + 0.37}]
-set r3_vdd [expr {$r3_x + 2.55}]
-rotated r3 rppd $r3_x [expr {$yc - 0.7}] w 4 l 1.7 bar 0 guard 0
+set r3_vdd [expr {$r3_x + 2.85}]
+rotated r3 rppd $r3_x [expr {$yc - 0.7}] w 4 l 2.0 bar 0 guard 0
 stack 2 5 [expr {$r3_out - 0.1}] [expr {$yc - 0.3}] [expr {$r3_out + 0.1}] [expr {$yc + 3.3}]
 rect m5 [expr {$r3_out - 2.47}] [expr {$yc - 0.3}] [expr {$r3_out + 0.1}] [expr {$yc + 3.3}]
 stack 5 6 [expr {$r3_out - 2.37}] [expr {$yc - 0.2}] [expr {$r3_out - 0.97}] [expr {$yc + 3.2}]

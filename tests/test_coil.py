@@ -2,6 +2,7 @@
 # test_coil.py          coil L and Q extraction against the closed form
 # =============================================================================
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -67,8 +68,18 @@ def ngspice_tables(tmp_path_factory):
     return work / "build" / "coil"
 
 
-@pytest.mark.parametrize("name, henry", [("load", 6.05e-9), ("gate", 6.0e-9), ("source", 0.65e-9)])
-def test_spice_model_q_and_l(ngspice_tables, name, henry, capsys):
+def top_level_henry(name):
+    """A coil value as the top level sets it, such as lg_henry = 5.4n."""
+    text = (ROOT / "spice" / "gadtest_lna.spice").read_text()
+    match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.]+)n\s*$", text, re.M)
+    assert match, f"{name} is not set in the top level"
+    return float(match.group(1)) * 1e-9
+
+
+@pytest.mark.parametrize("name, parameter", [("load", None), ("gate", "lg_henry"),
+                                             ("source", "ls_henry")])
+def test_spice_model_q_and_l(ngspice_tables, name, parameter, capsys):
+    henry = 6.05e-9 if parameter is None else top_level_henry(parameter)
     assert coil.main([str(ngspice_tables / f"{name}.txt")]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["q"]) == pytest.approx(coil.closed_form_q(2.44e9), rel=1e-4)

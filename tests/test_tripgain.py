@@ -145,6 +145,13 @@ def test_flag_set_everywhere_fails():
         tripgain.trip_tone([(-33, 1, 12.0), (-31, 1, 14.0)])
 
 
+def test_part_with_a_missing_level_fails():
+    sweep = sweep_rows("tt", -31.0, (-29, -31, -33))
+    sweep.update(sweep_rows("ss_hot", -30.0, (-29, -33)))
+    with pytest.raises(MeasureError, match="ss_hot sample 0: no flag at -31 dBm"):
+        tripgain.trip_gains({"tt": 16.0, "ss_hot": 15.0}, sweep, "detector_rise", "pass_with_tone")
+
+
 def test_corner_without_gain_fails():
     sweep = sweep_rows("ss_cold", -31.0, (-29, -33))
     with pytest.raises(MeasureError, match="no gain"):

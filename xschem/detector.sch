@@ -30,16 +30,16 @@ C {lab_pin.sym} 0 -370 0 0 {name=l2 sig_type=std_logic lab=gate_det}
 T {0.26 pF, with C7 a gate divider} -120 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=C7
 model=cap_cmim
-w=8e-6
-l=8e-6
+w=8.5e-6
+l=8.5e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} -200 -430 0 0 {name=l71 sig_type=std_logic lab=gate_det}
 C {lab_pin.sym} -200 -370 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {divider to vss: the flag must trip
-between 9 and 11 dB of gain, so the
-coupling ratio drops from 0.78 to
-near 0.67 with the -25 dBm tone} -330 -480 0 0 0.2 0.2 {}
+T {divider to vss: the coupling ratio
+drops from 0.78 to near 0.58, so that
+the -25 dBm tone trips the flag at 9 to
+11 dB of gain at every corner} -330 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=R1
 w=0.5e-6
 l=7e-6
@@ -136,8 +136,8 @@ C {lab_pin.sym} 800 -430 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 -370 0 0 {name=l32 sig_type=std_logic lab=gate_rep}
 C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=C8
 model=cap_cmim
-w=8e-6
-l=8e-6
+w=8.5e-6
+l=8.5e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 0 {name=l73 sig_type=std_logic lab=gate_rep}

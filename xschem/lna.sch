@@ -103,7 +103,7 @@ at RF does not reach it.} 240 -230 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 800 -260 0 0 {name=R3
 w=4e-6
-l=1.7e-6
+l=2.0e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -121,7 +121,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 800 -170 0 0 {name=l21 sig_type=std_logic lab=out}
 C {lab_pin.sym} 800 -110 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {De-Q resistor, 128 ohm: holds the output node Q
+T {De-Q resistor, 150 ohm: holds the output node Q
 near 1, so the gain follows rppd and the coil loss
 or a detuning costs little. C4 (0.16 pF) tunes the
 node with the 6.05 nH load coil, the buffer gate,
