@@ -16,7 +16,7 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout rules test typical coil clean
+.PHONY: all netlists rtl layout rules plots test typical coil clean
 
 all: netlists rtl
 
@@ -42,6 +42,13 @@ build/layout/%.gds: layout/%.tcl layout/gdsfix.py
 	@test -s $@ || { echo "magic wrote no GDS for $* (build/layout/$*.log)"; exit 1; }
 	$(PYTHON_EXE) layout/gdsfix.py $@
 
+# pictures of the drawn blocks for the docs, generated and committed
+plots: layout
+	@mkdir -p doc/layout
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/snapshot.py build/layout/$$cell.gds doc/layout/$$cell.png 700 || exit 1; \
+	done
+
 # the kit's latch-up tie distance and wide-metal spacing, measured on the drawn blocks
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
@@ -60,7 +67,7 @@ test: all layout rules
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # the whole front end at the typical corner, figures only
-typical: all
+typical: all layout
 	@for bench in ac noise iip3 chain stability startup testmode testquiet; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -136,12 +143,13 @@ slips: all
 	  signoff sim $(CONFIG) ac testmode testquiet --corner tt,ss_hot --samples 0 --schematic \
 	    --out ../out
 
-# the start-up watch with the Vgs/R loop's start-up device removed, and cut
+# the start-up watch with the Vgs/R loop's start-up device removed, which
+# still starts in simulation, and with the loop cut, which must fail
 startup-faults: all
-	for fault in no_startup loop_cut; do \
-	  $(PATCHED) tests/faults/bias_$$fault.patch $(REVIEW)/startup-$$fault \
-	    signoff sim $(CONFIG) startup --corner tt,ss_cold --schematic --out ../out; \
-	done
+	$(PATCHED) tests/faults/bias_no_startup.patch $(REVIEW)/startup-no_startup \
+	  signoff sim $(CONFIG) startup --corner tt,ss_cold --schematic --out ../out
+	! $(PATCHED) tests/faults/bias_loop_cut.patch $(REVIEW)/startup-loop_cut \
+	  signoff sim $(CONFIG) startup --corner tt,ss_cold --schematic --out ../out
 
 # L and Q of the three coils at 2.44 GHz
 coil:

@@ -12,13 +12,23 @@ sequencer's steps, the CPU time of the longest run) and kept only faults with
 a failing case. Each fault below is given with its severity, the fix as built
 in the first transistor-level front end, and the bench or run that covers it.
 
-Every figure in this document is a schematic figure. Unless a row says
-otherwise it comes from ``signoff run signoff/gadtest_lna.toml`` on the
-sources of this first front end, at the corners of the locked limits (tt at
+Rows R1 to R7 give schematic figures of the first front end. Unless a row
+says otherwise they come from ``signoff run signoff/gadtest_lna.toml`` on the
+sources of that front end, at the corners of the locked limits (tt at
 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V and -40 C,
 ff_cold at 1.32 V and -40 C). The review benches that no row judges (``supply``,
 ``trip``, ``testlate``) were run with ``signoff sim`` at the corners named,
 which ``make review`` repeats.
+
+Rows R8 to R16 and R18 were found in a second review of that front end, after
+its corner runs, and were repaired before and while the amplifier core
+``lna``, its ``bias`` and the output ``buffer`` were drawn. Their figures come
+from the drawn front end: ``lna``, ``bias`` and ``buffer`` simulated from their
+extraction (capacitance only), ``detector`` and ``comparator`` from their
+schematics. A figure marked *schematic* was run with ``--schematic``, which
+simulates the drawn blocks from their schematics. The whole ``signoff run``
+named in a row is the one of the sources that closed the drawing. R17 belongs
+to the real-number model, which is not built yet.
 
 2. Findings
 ===========
@@ -102,9 +112,9 @@ The table below holds one row for each finding.
        to follow the gain, a part trips with the -25 dBm tone once its gain
        at ``rfout`` is below 7.4 to 8.4 dB, and a tone of -28.4 to
        -27.4 dBm puts the trip at the 11 dB limit. These are typical-corner
-       figures. The trip gain at every corner and the planted slips (every
-       coil's Rs tripled, output node capacitance +20%, M1 bias halved) come
-       with the corner runs.
+       figures. R8 and section 3 give the trip gain at every corner and
+       the planted slips (every coil's Rs tripled, output node capacitance
+       +20%, M1 bias halved).
    * - R5
      - rhigh is 1.25 times higher in its worst-case section and 16% higher
        at -40 C, and a constant-gm current falls at cold, so the filter
@@ -115,8 +125,8 @@ The table below holds one row for each finding.
        sinks copy. The filter is 2 kohm of rhigh into 2.0 pF.
      - ``testmode.settle_ns`` at every corner
      - 41.5 ns (tt), 55.2 ns (ss_hot), 42.8 ns (ss_cold), 29.5 ns (ff_cold).
-       The crossing of slow process, -40 C and 1.08 V with best-case
-       passives comes with the corner runs.
+       Section 4 gives the crossing of slow process, -40 C and 1.08 V
+       with best-case passives.
    * - R6
      - With a 10 ps step over the whole 1.1 us sequence one ``testmode`` run
        takes over 220 s, and 20 mismatch samples approach the CI limit on
@@ -141,8 +151,8 @@ The table below holds one row for each finding.
        ``det`` minus ``rep`` before the first strobe
      - ``det`` minus ``rep`` before the first strobe over the 20 samples:
        mean -9.64 mV, sigma 0.90 mV, against the forced -10 mV. The flag is
-       right in every sample. These are typical-corner figures. The
-       mismatch runs at the other corners come with the corner runs.
+       right in every sample. These are typical-corner figures; R12 gives
+       ss_hot and ff_cold.
 
 3. Budgets as built
 ===================

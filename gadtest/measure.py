@@ -21,6 +21,7 @@ SECOND_HZ    = 2.48e9
 SETTLE_SHARE = 0.05
 BEFORE_EDGE  = 0.5e-9
 AFTER_EDGE   = 0.3e-9
+LOOP_FLOOR   = 20e-3      # a running bias loop holds 58 to 330 mV on its resistor
 
 
 # -----------------------------------------------------------------------------
@@ -337,6 +338,12 @@ def run(bench, folder, file_name, tone_dbm):
 
     if bench == "startup":
         time, table = read_table(path, ["vdd", "isup", "gm_loop", "vgs_loop"])
+        tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
+        for name in ("gm", "vgs"):
+            level = float(np.mean(table[name + "_loop"][tail]))
+            if level < LOOP_FLOOR:
+                raise MeasureError(f"the {name} loop's resistor ends at {level * 1e3:.3g} mV, "
+                                   f"under {LOOP_FLOOR * 1e3:g} mV: the loop never started")
         loops = {name: start_us(time, table["vdd"], table[name + "_loop"])
                  for name in ("gm", "vgs")}
         return {"start_gm_us": loops["gm"],

@@ -148,6 +148,42 @@ proc trunk {x y1 y2 {width 0.2}} {
     vertical_wire metal4 $x [expr {$y1 - 0.15}] [expr {$y2 + 0.15}] $width
 }
 
+# Interdigitated PMOS mirror of 16 fingers, two a unit, with a dummy on each
+# side: sources on the even contacts to the vdd track, unit drains to their
+# tracks, the gate strip to the diode's drains at the contacts in strips.
+proc pmos_mirror {name xc l drains strips pads} {
+    global y_pmos pmos_track
+    mos $name          sg13_lv_pmos $xc $y_pmos 4 $l 16 conn_gates 1
+    mos ${name}_left   sg13_lv_pmos [contact $xc $l 16 -0.5] $y_pmos 4 $l 1
+    mos ${name}_right  sg13_lv_pmos [contact $xc $l 16 16.5] $y_pmos 4 $l 1
+
+    for {set i 0} {$i <= 16} {incr i 2} {
+        cut via2 [contact $xc $l 16 $i] $pmos_track(vdd)
+    }
+    for {set unit 0} {$unit < 8} {incr unit} {
+        set net [lindex $drains $unit]
+        cut via2 [contact $xc $l 16 [expr {2 * $unit + 1}]] $pmos_track($net)
+    }
+
+    # gate strip to the diode's drains
+    foreach i $strips {
+        set xd [contact $xc $l 16 $i]
+        rect metal1 [expr {$xd - 0.15}] [expr {$y_pmos + 2.115}] [expr {$xd + 0.15}] [expr {$y_pmos + 2.325}]
+        vertical_wire metal2 $xd [expr {$y_pmos + 1.9}] [expr {$y_pmos + 2.37}]
+        cut via1 $xd [expr {$y_pmos + 2.22}]
+    }
+
+    # dummies on vdd
+    foreach {i finger} {-1 -0.5 17 16.5} {
+        set outer [contact $xc $l 16 $i]
+        tie $y_pmos 4 $outer [contact $xc $l 16 $finger]
+        if {$pads} {
+            bottom_pads [contact $xc $l 16 $finger] $y_pmos 4 $l 1
+        }
+        cut via2 $outer $pmos_track(vdd)
+    }
+}
+
 # -----------------------------------------------------------------------------
 # Floorplan
 # -----------------------------------------------------------------------------
@@ -242,69 +278,15 @@ set y_plate     24.5
 # -----------------------------------------------------------------------------
 
 # Drains M1 M2 M8 M10 M10 M8 M2 M1, two fingers each, sources on even contacts
-set drains {na pa vbias vbuf vbuf vbias pa na}
-set xc $x(gm_mirror)
-mos gm_mirror       sg13_lv_pmos $xc $y_pmos 4 0.5 16 conn_gates 1
-mos gm_mirror_left  sg13_lv_pmos [contact $xc 0.5 16 -0.5] $y_pmos 4 0.5 1
-mos gm_mirror_right sg13_lv_pmos [contact $xc 0.5 16 16.5] $y_pmos 4 0.5 1
-
-for {set i 0} {$i <= 16} {incr i 2} {
-    cut via2 [contact $xc 0.5 16 $i] $pmos_track(vdd)
-}
-for {set unit 0} {$unit < 8} {incr unit} {
-    set net [lindex $drains $unit]
-    cut via2 [contact $xc 0.5 16 [expr {2 * $unit + 1}]] $pmos_track($net)
-}
-
-# gate strip to the M2 drains
-foreach i {3 13} {
-    set xd [contact $xc 0.5 16 $i]
-    rect metal1 [expr {$xd - 0.15}] [expr {$y_pmos + 2.115}] [expr {$xd + 0.15}] [expr {$y_pmos + 2.325}]
-    vertical_wire metal2 $xd [expr {$y_pmos + 1.9}] [expr {$y_pmos + 2.37}]
-    cut via1 $xd [expr {$y_pmos + 2.22}]
-}
-
-# dummies on vdd
-foreach {i finger} {-1 -0.5 17 16.5} {
-    set outer [contact $xc 0.5 16 $i]
-    tie $y_pmos 4 $outer [contact $xc 0.5 16 $finger]
-    bottom_pads [contact $xc 0.5 16 $finger] $y_pmos 4 0.5 1
-    cut via2 $outer $pmos_track(vdd)
-}
+# (the short L = 0.5 um dummies need widened bottom gate pads)
+pmos_mirror gm_mirror $x(gm_mirror) 0.5 {na pa vbias vbuf vbuf vbias pa na} {3 13} 1
 
 # -----------------------------------------------------------------------------
 # Detector PMOS mirror: M12, M13, M19
 # -----------------------------------------------------------------------------
 
 # Drains M19 M12 M13 M19 M19 M13 M12 M19, two fingers each
-set drains {vdet nb pb vdet vdet pb nb vdet}
-set xc $x(detector_mirror)
-mos detector_mirror       sg13_lv_pmos $xc $y_pmos 4 1 16 conn_gates 1
-mos detector_mirror_left  sg13_lv_pmos [contact $xc 1 16 -0.5] $y_pmos 4 1 1
-mos detector_mirror_right sg13_lv_pmos [contact $xc 1 16 16.5] $y_pmos 4 1 1
-
-for {set i 0} {$i <= 16} {incr i 2} {
-    cut via2 [contact $xc 1 16 $i] $pmos_track(vdd)
-}
-for {set unit 0} {$unit < 8} {incr unit} {
-    set net [lindex $drains $unit]
-    cut via2 [contact $xc 1 16 [expr {2 * $unit + 1}]] $pmos_track($net)
-}
-
-# gate strip to the M13 drains
-foreach i {5 11} {
-    set xd [contact $xc 1 16 $i]
-    rect metal1 [expr {$xd - 0.15}] [expr {$y_pmos + 2.115}] [expr {$xd + 0.15}] [expr {$y_pmos + 2.325}]
-    vertical_wire metal2 $xd [expr {$y_pmos + 1.9}] [expr {$y_pmos + 2.37}]
-    cut via1 $xd [expr {$y_pmos + 2.22}]
-}
-
-# dummies on vdd
-foreach {i finger} {-1 -0.5 17 16.5} {
-    set outer [contact $xc 1 16 $i]
-    tie $y_pmos 4 $outer [contact $xc 1 16 $finger]
-    cut via2 $outer $pmos_track(vdd)
-}
+pmos_mirror detector_mirror $x(detector_mirror) 1 {vdet nb pb vdet vdet pb nb vdet} {5 11} 0
 
 # -----------------------------------------------------------------------------
 # Start-up loads: M5, M16

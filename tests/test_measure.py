@@ -213,7 +213,14 @@ def test_start_time_is_the_later_loop_in_either_order(tmp_path):
 
 def test_loop_that_never_starts_fails(tmp_path):
     write_startup(tmp_path, gm_tau=1e-6, vgs_tau=1e-6, vgs_final=0.0)
-    with pytest.raises(MeasureError, match="not positive"):
+    with pytest.raises(MeasureError, match="vgs loop.*never started"):
+        measure.run("startup", tmp_path, None, None)
+
+
+def test_loop_that_leaks_to_a_settled_trickle_fails(tmp_path):
+    # a cut loop still drifts to a tiny settled level, which has a start time
+    write_startup(tmp_path, gm_tau=1e-6, vgs_tau=1e-6, vgs_final=60e-6)
+    with pytest.raises(MeasureError, match="0.06 mV.*never started"):
         measure.run("startup", tmp_path, None, None)
 
 

@@ -87,11 +87,10 @@ def test_command_line_prints_lowest_and_highest(tmp_path, capsys):
     assert "trip_gain_max_db = 10.00" in out
 
 
-def test_samples_are_read_apart(tmp_path, capsys):
-    gain_csv = tmp_path / "ac.csv"
-    write_csv(gain_csv, [("gain", "tt", 16.0)])
+def write_sample_sweep(tmp_path, trips):
+    """A tone sweep of one sample for each trip tone, in signoff's values.csv form."""
     records = []
-    for sample, trip in ((1, -31.0), (2, -33.0)):
+    for sample, trip in enumerate(trips, start=1):
         for tone in (-29, -31.5, -34):
             rise = power_law(tone, trip)
             where = f"tt tone_dbm={tone} sample {sample}"
@@ -99,6 +98,13 @@ def test_samples_are_read_apart(tmp_path, capsys):
             records.append(("pass_with_tone_mismatch", where, float(rise > 10)))
     sweep_csv = tmp_path / "sweep.csv"
     write_csv(sweep_csv, records)
+    return sweep_csv
+
+
+def test_samples_are_read_apart(tmp_path, capsys):
+    gain_csv = tmp_path / "ac.csv"
+    write_csv(gain_csv, [("gain", "tt", 16.0)])
+    sweep_csv = write_sample_sweep(tmp_path, (-31.0, -33.0))
 
     assert tripgain.main([str(gain_csv), str(sweep_csv), "--samples"]) == 0
     out = capsys.readouterr().out
@@ -110,15 +116,7 @@ def test_samples_are_read_apart(tmp_path, capsys):
 def test_sample_outside_the_sweep_is_listed(tmp_path, capsys):
     gain_csv = tmp_path / "ac.csv"
     write_csv(gain_csv, [("gain", "tt", 16.0)])
-    records = []
-    for sample, trip in ((1, -31.0), (2, -40.0)):
-        for tone in (-29, -31.5, -34):
-            rise = power_law(tone, trip)
-            where = f"tt tone_dbm={tone} sample {sample}"
-            records.append(("detector_rise_mismatch", where, rise))
-            records.append(("pass_with_tone_mismatch", where, float(rise > 10)))
-    sweep_csv = tmp_path / "sweep.csv"
-    write_csv(sweep_csv, records)
+    sweep_csv = write_sample_sweep(tmp_path, (-31.0, -40.0))
 
     assert tripgain.main([str(gain_csv), str(sweep_csv), "--samples"]) == 0
     out = capsys.readouterr().out

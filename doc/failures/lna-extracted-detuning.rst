@@ -27,3 +27,8 @@ coil 5.0 to 6.0 nH, C4 6 to 14 um, C2 0 to 8 um) picked these. The same
 ``ac``, ``noise`` and ``stability`` runs then gave 14.59 dB of gain and
 -14.6 dB of S11 at ss_cold, a noise figure of 3.17 dB at ss_hot and a smallest
 mu of 1.17.
+
+The de-Q resistor R3 then went from 1.7 to 2.0 um long (about 128 to
+150 ohm), which adds 0.9 to 1.0 dB of gain at every corner on the extraction
+with mu unchanged at 1.17 (ss_cold), so that the detector's rise keeps its
+margin at the crossing of slow, hot transistors with best-case passives.

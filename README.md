@@ -36,69 +36,133 @@ coils are pi models of a published spiral and sit outside the drawn core.
 The table below gives the worst figure of each row of the specification over
 the four corners of the locked limits (tt at 1.20 V and 27 C, ss_hot at
 1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C).
-Every figure is from the schematic, with estimated wire loads and the kit's
-pre-layout junction areas, and comes from `signoff run
-signoff/gadtest_lna.toml`. The layout and the extracted figures come later.
+Every figure comes from one `signoff run signoff/gadtest_lna.toml` of these
+sources. The amplifier core `lna`, its `bias` and the output `buffer` are
+drawn, and every row simulates them from their extraction (capacitance only);
+the detector and the comparator are not drawn yet and run from their
+schematics. Signoff prints such a mixed netlist as "met on the schematic".
 
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
-| Gain at 2.44 GHz into 200 fF (`ac.gain_db`) | at least 11 dB | 14.9 dB | ss_cold | schematic |
-| Largest S11, 2.40 to 2.48 GHz (`ac.s11_db`) | at most -8 dB | -18.3 dB | ss_cold | schematic |
-| Noise figure at 2.44 GHz (`noise.nf_db`) | at most 4.5 dB | 3.05 dB | ss_hot | schematic |
-| Noise figure, stretch (`noise.nf_db`) | at most 3.5 dB | 2.31 dB | tt | schematic |
-| IIP3, tones at 2.44 and 2.48 GHz (`iip3.iip3_dbm`) | at least -12 dBm | -6.75 dBm | ss_cold | schematic |
-| Supply power (`chain.power_mw`) | at most 12 mW | 7.10 mW | tt | schematic |
-| Stability factor mu, 0.1 to 20 GHz (`stability.mu_min`) | at least 1.0 | 1.21 | ss_cold | schematic |
-| Bias start-up (`startup.start_us`) | at most 10 us | 0.63 us | ss_cold | schematic |
-| Transient gain of the whole front end (`chain.gain_db`) | at least 11 dB | 16.2 dB at tt, 14.6 dB worst | ss_cold | schematic |
-| Detector rise at -25 dBm (`testmode.rise_mv`) | at least 20 mV | 42.1 mV | ss_hot | schematic |
-| Detector settling (`testmode.settle_ns`) | at most 100 ns | 55.2 ns | ss_hot | schematic |
-| Pass flag with the tone (`testmode.pass_flag`) | 1 | 1 at every corner | all | schematic |
-| Pass flag without a tone (`testquiet.pass_flag`) | 0 | 0 at every corner | all | schematic |
-| Detector rise, 20 mismatch samples | at least 20 mV | 46.4 mV | tt | schematic |
-| Pass and clear flags, 20 mismatch samples | 1 and 0 | right in every sample | tt | schematic |
+| Gain at 2.44 GHz into 200 fF (`ac.gain_db`) | at least 11 dB | 15.58 dB | ss_cold | extracted core |
+| Largest S11, 2.40 to 2.48 GHz (`ac.s11_db`) | at most -8 dB | -14.56 dB | ss_cold | extracted core |
+| Noise figure at 2.44 GHz (`noise.nf_db`) | at most 4.5 dB | 3.02 dB | ss_hot | extracted core |
+| Noise figure, stretch (`noise.nf_db`) | at most 3.5 dB | 2.26 dB | tt | extracted core |
+| IIP3, tones at 2.44 and 2.48 GHz (`iip3.iip3_dbm`) | at least -12 dBm | -8.95 dBm | ss_cold | extracted core |
+| Supply power (`chain.power_mw`) | at most 12 mW | 7.10 mW | tt | extracted core |
+| Stability factor mu, 0.1 to 20 GHz (`stability.mu_min`) | at least 1.0 | 1.17 | ss_cold | extracted core |
+| Bias start-up (`startup.start_us`) | at most 10 us | 0.29 us | ss_cold | extracted bias |
+| Transient gain of the whole front end (`chain.gain_db`) | at least 11 dB | 16.91 dB at tt, 15.19 dB worst | ss_cold | extracted core |
+| Detector rise at -25 dBm (`testmode.rise_mv`) | at least 20 mV | 29.76 mV | ss_hot | extracted core, schematic detector |
+| Detector settling (`testmode.settle_ns`) | at most 100 ns | 56.2 ns | ss_hot | extracted core, schematic detector |
+| Pass flag with the tone (`testmode.pass_flag`) | 1 | 1 at every corner | all | extracted core, schematic detector and comparator |
+| Pass flag without a tone (`testquiet.pass_flag`) | 0 | 0 at every corner | all | extracted core, schematic detector and comparator |
+| Detector rise, 20 mismatch samples | at least 20 mV | 33.12 mV | tt | extracted core, schematic detector |
+| Pass and clear flags, 20 mismatch samples | 1 and 0 | right in every sample | tt | extracted core, schematic detector and comparator |
 
-The real-number model, the sequencer's own bench and its OpenROAD flow are not
-built yet, so their rows stand open in `signoff/pending`.
+"Extracted core" means `lna`, `bias` and `buffer` extracted. The real-number
+model, the sequencer's own bench and its OpenROAD flow are not built yet, so
+their rows stand open in `signoff/pending`.
+
+Supply current of each block in normal operation, from device currents in the
+same run's `chain` bench (mA):
+
+| Corner | lna | buffer | bias | detector | comparator | sum | power |
+|---|---|---|---|---|---|---|---|
+| tt | 4.17 | 1.52 | 0.20 | 0.001 | 0.000 | 5.90 | 7.10 mW |
+| ss_hot | 3.01 | 1.10 | 0.16 | 0.002 | 0.000 | 4.28 | 4.63 mW |
+| ss_cold | 2.09 | 0.79 | 0.13 | 0.001 | 0.000 | 3.01 | 3.26 mW |
+| ff_cold | 5.32 | 1.96 | 0.25 | 0.001 | 0.000 | 7.52 | 9.96 mW |
+
+The gain screen: with the -25 dBm tone, the flag sets for a nominal part down
+to a gain at `rfout` of @TRIPRANGE@ over the four corners (schematic; @TRIPX@ dB at
+ss_cold extracted), against the 11 dB row. Over 20 mismatch samples at tt the
+trip gain spreads over @SPREAD@ (schematic), which is the screen's resolution.
+The design review gives each corner and how it was run.
 
 The three coils scale the cited spiral at equal Q, which is 8.81 at 2.44 GHz
 for each of them (`make coil`, from the coil model's Y parameters).
 
+### Drawn blocks
+
+Each drawn block has a configuration of its own that runs its DRC, LVS,
+extraction and one row from its own bench at tt, ss_hot and ff_cold; each
+ends SIGNOFF PASS.
+
+| Block | Size (um) | Own row | Limit | Worst extracted |
+|---|---|---|---|---|
+| `lna` | 231.24 x 345 | gain of the core with its coils (`lna_gain`) | at least 16.5 dB | 18.95 dB (ff_cold) |
+| `bias` | 110.4 x 66.69 | amplifier bias current at 1.08, 1.20 and 1.32 V (`bias_mirror`) | 30 to 65 uA | 36.9 to 56.8 uA |
+| `buffer` | 23 x 17.8 | follower gain into 200 fF (`buffer_gain`) | at least -5.5 dB | -4.82 dB (ss_hot) |
+
+The kit's latch-up and wide-metal rules, measured by `make rules` on the
+drawn blocks: the largest distance from N+ outside an NWell to a substrate
+tie is 9.62 um (`lna`), 6.00 um (`bias`) and 10.00 um (`buffer`), at most
+20 um; the closest space beside a wide line is 0.25 um on Metal1 (`lna`,
+at least 0.22 um), 0.34 um on Metal2 (`lna`, at least 0.24 um) and 0.60 um
+on Metal5 beside a line wider and longer than 10 um (`lna`, at least
+0.6 um). The pictures in `doc/layout/` are made from the built layouts by
+`make plots`.
+
 ## 3. Running it
 
 The tools must be on PATH: `signoff`, ngspice 45 with its d_cosim and Icarus
-support, xschem, Icarus Verilog, GNU make and Python 3 with NumPy and pytest.
-`PDK_ROOT` must hold ihp-sg13g2. On a fresh machine `bash .ci/run` installs the
-Python and Debian packages and then runs the tests. After that, two commands
-run the design.
+support, xschem, Magic, Icarus Verilog, GNU make and Python 3 with NumPy,
+pytest and the klayout module. `PDK_ROOT` must hold ihp-sg13g2. On a fresh
+machine `bash .ci/run` installs the Python and Debian packages and then runs
+the tests. After that, these commands run the design.
 
 ```
+make layout     # draws lna, bias and buffer with Magic into build/layout
+make rules      # measures the latch-up tie distance and wide-metal spacing on them
 make typical    # netlists the cells, builds the sequencer, runs every bench at tt and prints its figures
-make test       # unit tests, then signoff run on every configuration in signoff/, then the open items
+make test       # unit tests, the rules, then signoff run on every configuration in signoff/, then the open items
 ```
 
-`make review` runs the design-review benches at every corner (vdd impedance,
-comparator trip point, late tone), and `make coil` prints L and Q of the
-three coils.
+The design-review runs, outside CI, are `make review` (vdd impedance,
+comparator trip point, late tone), `make crossings`, `make tripgain`,
+`make tripspread`, `make mismatch`, `make entry`, `make iip3levels`,
+`make slips` and `make startup-faults`; `make coil` prints L and Q of the
+three coils, and `make plots` redraws the pictures of the drawn blocks.
 
-## 4. Sign-off
+## 4. Test pattern
+
+The tester has DC pins, a clock and one CW source at 2.44 GHz.
+
+1. Hold `rst_n` low and raise `test_en`. Coming from normal operation, `ref`
+   drifts high on the tester's channel while `test_en` is low and needs up
+   to 1.75 us to settle within 0.5 mV after `test_en` rises (ss_cold, 100 ohm
+   and 50 pF channel). Wait 4 us, more than twice that, before reading `ref`.
+2. Read `ref` and force it 10 mV above the reading.
+3. Release `rst_n` and run `clk` at 20 MHz. The sequencer strobes the
+   comparator with no tone, then raises `tone_req`.
+4. At `tone_req`, stop `clk`, start the -25 dBm tone into `rfin`, wait 200 ns
+   and restart `clk`.
+5. When `done` rises, read `pass`: high for a part whose gain at `rfout` lies
+   above the screen's trip gain.
+
+## 5. Sign-off
 
 The project needs the sign-off tool `signoff`, which judges every figure
 against the locked limits of the specification. Only a last line of
-SIGNOFF PASS is signed off. The front end now ends SIGNOFF OPEN, because the
-rows listed in `signoff/pending` are not met yet. `make test` prints that list.
+SIGNOFF PASS is signed off. The front end ends SIGNOFF OPEN, because the rows
+listed in `signoff/pending` are not met yet; the drawn blocks' own
+configurations end SIGNOFF PASS. `make test` prints that list. The whole
+`signoff run signoff/gadtest_lna.toml` took 87 CPU minutes, 12 minutes 41
+seconds on 8 cores.
 
-## 5. Repository
+## 6. Repository
 
 The sources are laid out as in the table below.
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells `lna`, `bias`, `buffer`, `detector`, `comparator` |
+| `layout/` | Magic scripts that draw `lna`, `bias` and `buffer`, the GDS fix-up, the rule script and the picture script |
 | `spice/` | the coil model and the top level `gadtest_lna` with the sequencer's d_cosim wrapper |
 | `rtl/` | the test sequencer in SystemVerilog |
 | `benches/` | ngspice decks, one for each bench |
 | `gadtest/` | measurements that the benches' post scripts run, and the coil's L and Q |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the open items |
+| `signoff/` | the sign-off configurations (front end and each drawn block), the copy of the locked limits and the open items; `signoff/crossings/` holds the crossing corners, run outside CI |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review and one note for each design failure |
+| `doc/` | the design review, one note for each design failure and the pictures of the drawn blocks |
