@@ -80,7 +80,7 @@ REVIEW   := build/review
 CORNERS  := tt,ss_hot,ss_cold,ff_cold
 CROSSED  := ss_cold_rcbest,ss_hot_rcbest,ff_hot_lowv,ff_hot_lowv_rcworst,ff_cold_rcworst
 TONES    := -28,-30,-32,-34
-SPREAD   := -30,-31,-32,-33,-34
+SPREAD   := -30,-31,-32,-33,-34,-35,-36
 PATCHED  := tests/patched.sh
 
 .PHONY: review crossings tripgain tripspread mismatch entry iip3levels slips startup-faults

@@ -136,10 +136,11 @@ The table below holds one row for each finding.
        before it carries no RF. The deck sets no maximum step and holds one
        transient.
      - One timed ``testmode`` run at tt; the whole ``signoff run`` timed
-     - One ``testmode`` run at tt: 43.5 CPU seconds
-       (``signoff sim signoff/gadtest_lna.toml testmode --corner tt
-       --samples 0``, user plus system time). The whole ``signoff run``:
-       23.7 CPU minutes, 3 minutes 4 seconds on 8 cores.
+     - First front end, all schematics: one ``testmode`` run at tt took
+       43.5 CPU seconds (``signoff sim signoff/gadtest_lna.toml testmode
+       --corner tt --samples 0``, user plus system time), the whole
+       ``signoff run`` 23.7 CPU minutes, 3 minutes 4 seconds on 8 cores.
+       Drawn front end: @R6_DRAWN@
    * - R7
      - The kit's Vth mismatch is 3.9 mV um per device. 10 um2 followers and
        an 8 um2 comparator pair left the quiet margin below 4 sigma.
@@ -153,12 +154,444 @@ The table below holds one row for each finding.
        mean -9.64 mV, sigma 0.90 mV, against the forced -10 mV. The flag is
        right in every sample. These are typical-corner figures; R12 gives
        ss_hot and ff_cold.
+   * - R8
+     - The detector's conversion barely moved with corner (rise 49.5 mV at
+       16.4 dB of gain at tt, 42.1 mV at 15.3 dB at ss_hot, 54.8 mV at
+       17.1 dB at ff_cold), so with the -25 dBm tone the flag tripped near 8
+       to 8.5 dB of gain at ``rfout`` at every corner. With the de-Q resistor
+       R3 of ``lna`` drawn 2.6 times too low a part with 10.9 dB, under the
+       11 dB row, rose 17.3 mV and passed.
+     - major
+     - A cap_cmim of 8.5 um square from the detector follower's gate to
+       ``vss`` (C7) makes a divider with the 0.26 pF coupling capacitor and
+       lowers the coupling ratio from 0.78 to near 0.58; the replica carries
+       the same divider (C8), so the pair stays matched. The followers run in
+       weak inversion, where their current does not set the conversion.
+     - ``make tripgain VIEW=--schematic``: ``ac`` and a ``testmode`` tone
+       sweep (-28, -30, -32 and -34 dBm) at every corner, the tone at which
+       the flag sets converted to the gain at which it sets with the -25 dBm
+       tone (``gadtest.tripgain``); ``make tripgain TRIPAT=ss_cold`` on the
+       extraction; ``make tripspread``; ``make slips``. Section 3 gives the
+       figures.
+     - Trip gain, schematic: 10.66 dB (tt), 10.61 dB (ss_hot), 9.33 dB
+       (ss_cold), 10.54 dB (ff_cold); extracted at ss_cold: 9.21 dB. Every
+       corner lies in the 9 to 11 dB window. The healthy part's rise at
+       -25 dBm on the extraction: 36.2 mV (tt), 29.8 mV (ss_hot), 34.8 mV
+       (ss_cold), 41.4 mV (ff_cold). A part of 10.9 dB, the review's failing
+       case, still lies above the trip gain at tt and sets the flag: the
+       window lets parts between the trip gain and 11 dB pass.
+   * - R9
+     - ``startup.start_us`` read the whole supply current, which the
+       amplifier's mirror dominates. The detector's Vgs/R loop has its own
+       start-up device, and a loop that stayed off would move the supply
+       current by under 1%.
+     - major
+     - ``startup`` watches each self-biased loop at its own resistor, whose
+       voltage follows the loop's branch current, and prints the start time
+       of each (``start_gm_us``, ``start_vgs_us``); ``start_us`` is the later
+       one. A loop whose resistor ends under 20 mV fails the bench as never
+       started.
+     - ``startup`` at every corner; ``make startup-faults``, which runs it on
+       two patched copies of the bias schematic at tt and ss_cold
+       (``--schematic``): the Vgs/R loop's start-up device M18 removed, and
+       the drain wire of M15 cut so that the loop stays off
+     - Start times on the extraction (constant-gm loop / Vgs/R loop):
+       0.038 / 0 us (tt), 0.158 / 0 us (ss_hot), 0.287 / 0 us (ss_cold),
+       0 / 0 us (ff_cold); the Vgs/R loop's resistor is above 90% of its final
+       voltage once the supply reaches 90%. With M18 removed the loop still
+       starts in simulation (``start_us`` 0.039 us at tt, 0.287 us at
+       ss_cold), so the planned failing case does not fail; the cause is not
+       traced, and this stays a miss of the planned check. With the loop cut
+       the bench fails at both corners: the Vgs/R loop's resistor ends at
+       0.061 mV (tt) and 0.027 mV (ss_cold), "the loop never started".
+   * - R10
+     - Only the whole supply power was measured; the datasheet needs each
+       block's current.
+     - minor
+     - ``chain`` prints the supply current of the amplifier core, the buffer,
+       the bias, the detector and the comparator from the drain currents of
+       their devices (ngspice's ``show``) at the end of the record, with no
+       source added inside the IP (``gadtest.supplysplit``).
+     - ``chain`` at every corner
+     - lna / buffer / bias / detector / comparator in mA: 4.17 / 1.52 /
+       0.20 / 0.001 / 0.000 (tt), 3.01 / 1.10 / 0.16 / 0.002 / 0.000
+       (ss_hot), 2.09 / 0.79 / 0.13 / 0.001 / 0.000 (ss_cold), 5.32 / 1.96 /
+       0.25 / 0.001 / 0.000 (ff_cold). The supply power is 7.10 mW at tt and
+       9.96 mW at ff_cold.
+   * - R11
+     - The intercept was read at -30 dBm per tone only; whether the IM3 tone
+       grows at 3:1 there was not shown.
+     - minor
+     - The intercept is read at two tone levels as a review run.
+     - ``make iip3levels``: ``iip3`` at tt and ss_cold at -30 and -40 dBm per
+       tone, on the extraction
+     - IIP3 (the lower of the two IM3 tones) at -30 / -40 dBm per tone:
+       -3.71 / -3.62 dBm at tt, -8.95 / -8.63 dBm at ss_cold. The two
+       levels agree within 0.09 dB at tt and 0.31 dB at ss_cold, inside the
+       1 dB asked, so the intercept is read in the 3:1 region.
+   * - R12
+     - Mismatch was run at tt only, while the rise is smallest at ss_hot and
+       the quiet margin is smallest where the detector's offset grows.
+     - minor
+     - 20 samples of ``testmode`` and ``testquiet`` at ss_hot and ff_cold,
+       outside CI.
+     - ``make mismatch VIEW=--schematic``: the drawn blocks ran from their
+       schematics, which keeps the 80 runs to 29 CPU minutes where the
+       extraction takes about four times as long; the 20 samples at tt in
+       the whole ``signoff run`` are on the extraction
+     - Schematic, 20 samples at each corner. Rise at -25 dBm: 31.36 to
+       39.76 mV, mean 34.98 mV (ss_hot); 42.67 to 49.51 mV, mean 45.78 mV
+       (ff_cold). The flag sets with the tone and stays clear without it in
+       every sample at both corners. ``det`` minus ``rep`` before the first
+       strobe, against the forced -10 mV: mean -9.56 mV, sigma 1.00 mV,
+       -11.50 to -7.00 mV (ss_hot); mean -9.38 mV, sigma 1.03 mV, -11.32 to
+       -6.74 mV (ff_cold). Largest change across a strobe over the samples:
+       3.24 mV (ff_cold, tone strobes).
+   * - R13
+     - ``schblocks.py`` held helpers and no driver, while ``comparator.sch``
+       said part of it was typed by that script.
+     - minor
+     - ``python3 xschem/schblocks.py`` prints the MOS instances of the clear
+       pulse, the kickback twin driver, the latch-node buffers and the SR
+       latch with their pin labels, and a unit test finds every printed
+       instance in ``comparator.sch`` as it stands.
+     - ``tests/test_schblocks.py`` in CI
+     - The test passes on ``comparator.sch`` as committed.
+   * - R14
+     - The rise doubles over about 3 to 4 dB of gain near the threshold, so a
+       healthy part 2.5 dB above the trip rises only 16 to 18 mV and fails
+       ``detector_rise`` while the gain row holds.
+     - major
+     - The worst-corner gain is held at 14 dB or more on the extraction: the
+       drawn core was retuned (gate coil 5.4 nH, trim capacitor 10 um square)
+       and R3 lengthened from 1.7 to 2.0 um, which adds 0.9 to 1.0 dB at every
+       corner with mu unchanged.
+     - ``ac`` and ``testmode`` at every corner in the whole ``signoff run``;
+       the trip sweep repeated at ss_cold on the extraction
+     - Worst gain 15.58 dB (ss_cold, extracted), 6.4 dB above the extracted
+       trip gain of 9.21 dB there; smallest rise 29.8 mV (ss_hot).
+   * - R15
+     - The detector's and the comparator's offsets spread the trip gain, so
+       20 samples spread over several dB whatever the nominal design.
+     - major
+     - The 9 to 11 dB window applies to the nominal part at each corner. The
+       spread over the samples is measured and recorded as the screen's
+       resolution.
+     - ``make tripspread VIEW=--schematic``: ``testmode`` over the 20 samples
+       at tt at -30 to -36 dBm in 1 dB steps, each sample's trip taken at the
+       midpoint of the step in which its flag sets
+     - Schematic, tt: the trip gain of the 20 samples spreads from 7.2 to
+       12.2 dB (mean 10.35 dB, sigma 1.23 dB, median 10.7 dB, each within
+       0.5 dB by the 1 dB steps), against 10.66 dB for the nominal part.
+       15 of the 20 lie between 9.2 and 11.2 dB.
+   * - R16
+     - Once ``lna`` is drawn every bench simulates its extraction, so the
+       earlier circuit fault, a slip in M1's width in ``lna.sch``, moved no
+       figure.
+     - major
+     - The circuit fault is now the source coil typed as 6.5 nH in place of
+       0.65 nH in the top level, which signoff simulates as written, aimed at
+       the gain row. The layout fault, the buffer follower drawn with 23
+       fingers where the schematic has 24, is planted in ``layout/buffer.tcl``
+       and run by the buffer's own configuration.
+     - The faults check of ``signoff run signoff/gadtest_lna.toml`` and of
+       ``signoff run signoff/buffer.toml`` in CI
+     - The source-coil slip is caught by the gain row; the finger slip is
+       caught by LVS. Both configurations print faults PASS.
+   * - R18
+     - With ``test_en`` low the followers' sinks are off and ``ref`` with the
+       tester's channel drifts high; after ``test_en`` rises it needs
+       microseconds to settle, so a tester that reads ``ref`` too early forces
+       ``rep`` high and every good part fails.
+     - major
+     - A bench case, ``testentry``, starts in normal operation with the
+       tester's 100 ohm and 50 pF channel on ``ref``, raises ``test_en`` at
+       1 us and prints the time for ``ref`` to settle within 0.5 mV of its
+       final level. The tester's pattern in the README waits 4 us.
+     - ``make entry``: ``testentry`` at ss_cold and ff_cold
+     - ``ref`` settles within 0.5 mV 1.75 us after ``test_en`` rises at
+       ss_cold (from 0.901 V in normal operation to 0.680 V) and 1.26 us at
+       ff_cold (1.131 V to 0.987 V). The pattern's 4 us wait is more than
+       twice the longer.
 
-3. Budgets as built
+
+3. Gain screen
+==============
+
+With the -25 dBm tone the flag sets for a part whose detector rises more than
+the 10 mV that the tester forces ``ref`` above its reading. The trip gain is
+the gain at ``rfout`` below which the flag stays clear. It is found by
+lowering the tone in place of the gain: with the amplifier linear, a part
+X dB weaker puts the same amplitude on the detector as a tone X dB under the
+test level. ``make tripgain`` runs ``ac`` for the part's gain and
+``testmode`` at -28, -30, -32 and -34 dBm, and ``gadtest.tripgain``
+interpolates the log of the rise to 10 mV between the highest tone that
+leaves the flag clear and the lowest that sets it (2 dB apart); the trip gain
+is the part's gain less the distance from -25 dBm down to that tone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 18 32
+
+   * - Corner
+     - Gain at ``rfout`` (dB)
+     - Trip gain (dB)
+     - View
+     - Healthy part's rise at -25 dBm, extracted (mV)
+   * - tt
+     - 17.70
+     - 10.66
+     - schematic
+     - 36.2
+   * - ss_hot
+     - 16.65
+     - 10.61
+     - schematic
+     - 29.8
+   * - ss_cold
+     - 16.36
+     - 9.33
+     - schematic
+     - 34.8
+   * - ff_cold
+     - 18.31
+     - 10.54
+     - schematic
+     - 41.4
+   * - ss_cold
+     - 15.58
+     - 9.21
+     - extracted
+     - 34.8
+
+The window of the design review, 9 to 11 dB for the nominal part, holds at
+every corner. The rise of the healthy part comes from the whole
+``signoff run``. The runs were ``make tripgain VIEW=--schematic`` (the drawn
+blocks from their schematics) and ``make tripgain TRIPAT=ss_cold`` (the
+extraction).
+
+Spread over the mismatch samples
+--------------------------------
+
+``make tripspread VIEW=--schematic`` runs ``testmode`` over the 20 mismatch
+samples at tt at tones from -30 to -36 dBm in 1 dB steps, with the drawn
+blocks from their schematics. Each sample's trip is the midpoint of the step
+in which its flag first sets, since interpolating the rise would leave out
+the comparator's offset; each figure is therefore within 0.5 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Trip gain (dB)
+     - Samples
+     - Sample numbers
+   * - 12.2
+     - 1
+     - 19
+   * - 11.2
+     - 9
+     - 1, 2, 3, 7, 9, 14, 15, 16, 18
+   * - 10.2
+     - 5
+     - 4, 5, 6, 10, 11
+   * - 9.2
+     - 3
+     - 8, 12, 17
+   * - 8.2
+     - 1
+     - 20
+   * - 7.2
+     - 1
+     - 13
+
+The samples spread from 7.2 to 12.2 dB (mean 10.35 dB, sigma 1.23 dB)
+against 10.66 dB for the nominal part, which is the screen's resolution: a
+part's offsets move its trip by about 1.2 dB (one sigma), so the window of
+9 to 11 dB holds for the nominal part and not for every part. The same sweep
+stopped at -34 dBm left samples 13 and 20 outside it; the sweep was extended
+to -36 dBm to bracket them. A larger comparator input pair would narrow the
+spread; that is not done in this review.
+
+Planted slips
+-------------
+
+``make slips`` applies each slip of the review as a patch to a copy of the
+sources and runs ``ac``, ``testmode`` and ``testquiet`` at tt and ss_hot. The
+coil and output-node slips sit in the top level and ran on the extraction;
+the M1 bias slip is drawn in the bias schematic, which the extraction does
+not see, so it ran with ``--schematic``. The screen is judged against the
+gain row: a part under 11 dB should leave the flag clear, and a part above
+the trip gain sets it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 10 14 14 10 12
+
+   * - Slip
+     - View
+     - Corner
+     - Gain (dB)
+     - Rise (mV)
+     - Flag
+     - Flag, quiet
+   * - Every coil's Rs tripled
+     - extracted
+     - tt
+     - 14.09
+     - 20.84
+     - 1
+     - 0
+   * - Every coil's Rs tripled
+     - extracted
+     - ss_hot
+     - 12.77
+     - 16.28
+     - 1
+     - 0
+   * - Output node capacitance +20%
+     - extracted
+     - tt
+     - 16.77
+     - 34.08
+     - 1
+     - 0
+   * - Output node capacitance +20%
+     - extracted
+     - ss_hot
+     - 15.46
+     - 27.25
+     - 1
+     - 0
+   * - M1 bias halved
+     - schematic
+     - tt
+     - 15.45
+     - 26.77
+     - 1
+     - 0
+   * - M1 bias halved
+     - schematic
+     - ss_hot
+     - 13.99
+     - 20.37
+     - 1
+     - 0
+
+No slip takes the gain under the 11 dB row at tt or ss_hot, and each leaves
+the gain above the trip gain, so the flag is right to set with the tone and
+stays clear without it. Against the healthy part the coil slip costs 2.92 dB
+at tt and 3.05 dB at ss_hot on the extraction (17.01 and 15.82 dB in the
+whole ``signoff run``), the output-node slip 0.24 and 0.36 dB, and the M1 bias
+slip 2.25 and 2.66 dB on the schematic (17.70 and 16.65 dB in the schematic
+trip sweep), with S11 rising to -9.06 dB at ss_hot. The coil slip's rise at
+ss_hot, 16.28 mV, is under the 20 mV of the detector rise row, so signoff
+would fail that part on the row although its flag is right.
+
+4. Crossings
+============
+
+The locked corners pair slow transistors with worst-case passives and fast
+transistors with best-case ones. The specification's ranges also allow the
+crossings below, which were run once, outside CI, with the shortest bench of
+each block: ``ac`` and ``noise`` for the amplifier and buffer, ``startup`` for
+the bias, ``testmode`` and ``testquiet`` for the detector and comparator. The
+corners are defined in ``signoff/crossings/gadtest_lna_crossings.toml``, which
+includes the front end's configuration, and the run is ``make crossings``::
+
+   signoff sim signoff/crossings/gadtest_lna_crossings.toml ac noise startup testquiet testmode \
+     --corner ss_cold_rcbest,ss_hot_rcbest,ff_hot_lowv,ff_hot_lowv_rcworst,ff_cold_rcworst \
+     --samples 0 --out build/review/crossings
+
+``lna``, ``bias`` and ``buffer`` ran from their extraction, the detector and
+the comparator from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 10 10 10 10 10 10 8 8
+
+   * - Crossing
+     - Process, supply, temperature, R and C
+     - Gain (dB)
+     - S11 (dB)
+     - NF (dB)
+     - Start-up (us)
+     - Rise (mV)
+     - Settling (ns)
+     - Flag, tone
+     - Flag, quiet
+   * - ``ss_cold_rcbest``
+     - ss, 1.08 V, -40 C, best-case
+     - 15.32
+     - -15.11
+     - 2.20
+     - 0.285
+     - 28.60
+     - 27.1
+     - 1
+     - 0
+   * - ``ss_hot_rcbest``
+     - ss, 1.08 V, 85 C, best-case
+     - 15.38
+     - -15.25
+     - 2.93
+     - 0.179
+     - 23.74
+     - 37.3
+     - 1
+     - 0
+   * - ``ff_hot_lowv``
+     - ff, 1.08 V, 85 C, best-case
+     - 16.44
+     - -16.82
+     - 2.54
+     - 0
+     - 28.49
+     - 52.5
+     - 1
+     - 0
+   * - ``ff_hot_lowv_rcworst``
+     - ff, 1.08 V, 85 C, worst-case
+     - 17.06
+     - -16.23
+     - 2.58
+     - 0
+     - 35.76
+     - 79.7
+     - 1
+     - 0
+   * - ``ff_cold_rcworst``
+     - ff, 1.32 V, -40 C, worst-case
+     - 18.43
+     - -17.57
+     - 1.68
+     - 0
+     - 51.79
+     - 47.2
+     - 1
+     - 0
+
+Every row is met at every crossing. The least margins are the detector's
+rise at ``ss_hot_rcbest``, 23.74 mV against 20 mV, and the settling at
+``ff_hot_lowv_rcworst``, 79.7 ns against 100 ns. Each differs from a run at
+the same transistors, supply and temperature only in the passives: at ss_hot
+with worst-case passives the whole ``signoff run`` gives a rise of 29.8 mV
+and 15.82 dB of gain (15.38 dB here), and at ``ff_hot_lowv`` the settling is
+52.5 ns. The noise figure is highest at ``ss_hot_rcbest``, 2.93 dB against
+the 3.5 dB stretch. The largest change of ``det`` minus ``rep`` across a
+strobe is 2.71 mV, at ``ff_cold_rcworst`` with the tone on. No crossing
+misses a row, so none is added to the models configuration; the table above
+is the record.
+
+5. Budgets as built
 ===================
 
 The supply power of the whole front end in normal operation is 7.10 mW at tt
-(``chain.power_mw``), against 7 mW budgeted and the 12 mW limit. The split
-between the amplifier core, the buffer and the bias was read from operating
-points while the cells were sized, and no committed bench prints it yet.
-With ``test_en`` low the detector's current sinks are off.
+and 9.96 mW at ff_cold (``chain.power_mw`` in the whole ``signoff run``, on
+the extraction), against 7 mW budgeted at tt and the 12 mW limit. R10 gives
+each block's share. With ``test_en`` low the detector's current sinks are
+off.
+
+CPU time. @CPU_TEXT@
+
+@CI_TIME@

@@ -75,9 +75,9 @@ same run's `chain` bench (mA):
 | ff_cold | 5.32 | 1.96 | 0.25 | 0.001 | 0.000 | 7.52 | 9.96 mW |
 
 The gain screen: with the -25 dBm tone, the flag sets for a nominal part down
-to a gain at `rfout` of @TRIPRANGE@ over the four corners (schematic; @TRIPX@ dB at
+to a gain at `rfout` of 9.33 to 10.66 dB over the four corners (schematic; 9.21 dB at
 ss_cold extracted), against the 11 dB row. Over 20 mismatch samples at tt the
-trip gain spreads over @SPREAD@ (schematic), which is the screen's resolution.
+trip gain spreads over 7.2 to 12.2 dB (sigma 1.23 dB, schematic), which is the screen's resolution.
 The design review gives each corner and how it was run.
 
 The three coils scale the cited spiral at equal Q, which is 8.81 at 2.44 GHz
