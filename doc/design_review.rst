@@ -140,7 +140,10 @@ The table below holds one row for each finding.
        43.5 CPU seconds (``signoff sim signoff/gadtest_lna.toml testmode
        --corner tt --samples 0``, user plus system time), the whole
        ``signoff run`` 23.7 CPU minutes, 3 minutes 4 seconds on 8 cores.
-       Drawn front end: @R6_DRAWN@
+       Drawn front end: section 5 gives the times; one ``testmode`` run at
+       tt on the extraction takes about 200 CPU seconds, over the 120 s
+       budgeted for one run, and the whole ``signoff run`` 102.1 CPU
+       minutes, within the 140 budgeted.
    * - R7
      - The kit's Vth mismatch is 3.9 mV um per device. 10 um2 followers and
        an 8 um2 comparator pair left the quiet margin below 4 sigma.
@@ -592,6 +595,26 @@ the extraction), against 7 mW budgeted at tt and the 12 mW limit. R10 gives
 each block's share. With ``test_en`` low the detector's current sinks are
 off.
 
-CPU time. @CPU_TEXT@
+CPU time, with ``lna``, ``bias`` and ``buffer`` drawn and every row on their
+extraction (user plus system time from ``/usr/bin/time`` on this machine's 8
+cores):
 
-@CI_TIME@
+- The whole ``signoff run signoff/gadtest_lna.toml``: 102.1 CPU minutes,
+  14 minutes 38 seconds of wall time, within the 140 CPU minutes budgeted.
+  The first front end, all schematics, took 23.7 CPU minutes (R6).
+- One ``testmode`` run at tt, ``signoff sim signoff/gadtest_lna.toml testmode
+  --corner tt --samples 0``: 201.5 CPU seconds, which include signoff's
+  extraction and LVS of the three drawn blocks before the simulation and
+  were measured while other review runs shared the cores. That is over the
+  120 s budgeted for one run, against 43.5 s on the schematic: the extraction
+  simulates every finger of M1 and M2 as a device of its own, and merging
+  them loses gate capacitance (the design failure note on merged fingers).
+  This budget is not met; signoff/pending carries it as a comment.
+- The review runs of sections 3 and 4 and rows R9 to R12 and R18 run outside
+  CI; the longest, ``make tripspread VIEW=--schematic`` with seven tone
+  levels, took 91.4 CPU minutes, 12 minutes 14 seconds of wall time.
+
+CI: ``bash .ci/run`` on a clean clone of main with ../shared beside it and
+an empty HOME took 15 minutes 23 seconds of wall time on 8 cores (apt and
+pip installs, the unit tests, the rules and ``signoff run`` on the four
+configurations), within the 30 minutes budgeted, and ended with exit 0.

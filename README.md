@@ -148,8 +148,10 @@ against the locked limits of the specification. Only a last line of
 SIGNOFF PASS is signed off. The front end ends SIGNOFF OPEN, because the rows
 listed in `signoff/pending` are not met yet; the drawn blocks' own
 configurations end SIGNOFF PASS. `make test` prints that list. The whole
-`signoff run signoff/gadtest_lna.toml` took 87 CPU minutes, 12 minutes 41
-seconds on 8 cores.
+`signoff run signoff/gadtest_lna.toml` took 102.1 CPU minutes, 14 minutes 38
+seconds of wall time on 8 cores, and `bash .ci/run` on a clean clone took
+15 minutes 23 seconds (both timed with `/usr/bin/time`; the design review,
+section 5, gives the budgets).
 
 ## 6. Repository
 
