@@ -132,7 +132,10 @@ iip3levels: all layout
 	signoff sim $(CONFIG) iip3 --corner tt,ss_cold --samples 0 --at tone_dbm=-30,-40 $(VIEW) \
 	  --out $(REVIEW)/iip3levels
 
-# the gain screen against the planted slips of the design review
+# the gain screen against the planted slips of the design review; a slip may
+# miss a row (the coil slip's rise at ss_hot does), which makes signoff sim
+# exit non-zero, so the status of those two runs is not taken and their
+# figures are read from the output
 slips: all
 	for slip in coil_rs out_cap; do \
 	  $(PATCHED) tests/faults/slip_$$slip.patch $(REVIEW)/slip-$$slip \
