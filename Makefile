@@ -168,6 +168,10 @@ clean:
 # d_cosim runs the sequencer from its compiled Icarus image
 rtl: build/sequencer.vvp
 
+# the clock gate is the kit's cell, simulated from the kit's own Verilog model
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_CELLS    := $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
+
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build
-	iverilog -g2012 -Wall -s sequencer -o $@ $<
+	iverilog -g2012 -Wall -s sequencer -o $@ $< $(KIT_CELLS)

@@ -42,20 +42,26 @@ def tone_window(time, base_period=BASE_PERIOD):
     return time[-1] - periods * base_period, time[-1]
 
 
-def tone_amplitudes(time, signal, frequencies, base_period=BASE_PERIOD):
-    """Peak amplitude of each tone, by a single-bin DFT over whole base periods."""
+def tone_phasors(time, signal, frequencies, base_period=BASE_PERIOD):
+    """Complex peak amplitude of each tone, by a single-bin DFT over whole base periods."""
     start, stop = tone_window(time, base_period)
     count = int(round((stop - start) / SAMPLE_STEP))
     grid = start + np.arange(count) * (stop - start) / count
     samples = np.interp(grid, time, signal)
-    amplitudes = {}
+    phasors = {}
     for frequency in frequencies:
         cycles = frequency * base_period
         if abs(cycles - round(cycles)) > 1e-6:
             raise MeasureError(f"{frequency:g} Hz is not on the {1 / base_period:g} Hz grid")
         phasor = np.exp(-2j * np.pi * frequency * grid)
-        amplitudes[frequency] = 2.0 * abs(np.mean(samples * phasor))
-    return amplitudes
+        phasors[frequency] = 2.0 * np.mean(samples * phasor)
+    return phasors
+
+
+def tone_amplitudes(time, signal, frequencies, base_period=BASE_PERIOD):
+    """Peak amplitude of each tone."""
+    phasors = tone_phasors(time, signal, frequencies, base_period)
+    return {frequency: abs(value) for frequency, value in phasors.items()}
 
 
 def iip3_dbm(time, out, tone_dbm, first=TONE_HZ, second=SECOND_HZ):

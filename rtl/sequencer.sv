@@ -79,7 +79,12 @@ module sequencer (
     // Comparator clock
     // -------------------------------------------------------------------------
 
-    // The enable changes only while clk is low, so the gated clock has no glitch
-    assign strobe = clk & strobe_en;
+    // The kit's latch clock gate holds the enable while clk is high, so the
+    // strobe cannot glitch even if synthesis or placement skews strobe_en
+    sg13g2_lgcp_1 strobe_gate (
+        .GCLK (strobe),
+        .CLK  (clk),
+        .GATE (strobe_en)
+    );
 
 endmodule
