@@ -83,7 +83,8 @@ TONES    := -28,-30,-32,-34
 SPREAD   := -30,-31,-32,-33,-34,-35,-36
 PATCHED  := tests/patched.sh
 
-.PHONY: review crossings tripgain tripspread mismatch entry iip3levels slips startup-faults
+.PHONY: review crossings tripgain tripspread mismatch entry iip3levels slips startup-faults \
+        model-records curves sheet
 
 # runs that no row judges, at every corner
 review: all layout
@@ -108,7 +109,7 @@ tripgain: all layout
 	-signoff sim $(CONFIG) testmode --corner $(TRIPAT) --samples 0 --at tone_dbm=$(TONES) $(VIEW) \
 	  --out $(REVIEW)/trip-tone-$(VIEWNAME)
 	$(PYTHON) -m gadtest.tripgain $(REVIEW)/trip-ac-$(VIEWNAME)/spec/values.csv \
-	  $(REVIEW)/trip-tone-$(VIEWNAME)/spec/values.csv | tee $(REVIEW)/tripgain-$(VIEWNAME).txt
+	  $(REVIEW)/trip-tone-$(VIEWNAME)/spec/values.csv | tee doc/records/tripgain-$(VIEWNAME).txt
 
 # the trip gain of the 20 mismatch samples at tt, in 1 dB tone steps
 tripspread: all layout
@@ -116,7 +117,7 @@ tripspread: all layout
 	-signoff sim $(CONFIG) testmode --corner tt --samples 20 --at tone_dbm=$(SPREAD) $(VIEW) \
 	  --out $(REVIEW)/spread-tone
 	$(PYTHON) -m gadtest.tripgain --samples $(REVIEW)/spread-ac/spec/values.csv \
-	  $(REVIEW)/spread-tone/spec/values.csv | tee $(REVIEW)/tripspread.txt
+	  $(REVIEW)/spread-tone/spec/values.csv | tee doc/records/tripspread.txt
 
 # the test-mode rows over 20 samples where the rise and the quiet margin are least
 mismatch: all layout
@@ -153,6 +154,29 @@ startup-faults: all
 	  signoff sim $(CONFIG) startup --corner tt,ss_cold --schematic --out ../out
 	! $(PATCHED) tests/faults/bias_loop_cut.patch $(REVIEW)/startup-loop_cut \
 	  signoff sim $(CONFIG) startup --corner tt,ss_cold --schematic --out ../out
+
+# Long records on the real-number model at every corner: compression, IM3
+# against level, and the trip gain against tone level. The model bench makes
+# the coefficients, and a corner whose records fail is written as FAILED.
+model-records: all layout
+	signoff sim $(CONFIG) model --corner $(CORNERS) --out $(REVIEW)/model
+	$(PYTHON) -m gadtest.records $(REVIEW)/model/spec/model doc/records
+
+# the datasheet's curves, from the extracted core at every corner and from
+# the records above
+curves: all layout
+	signoff sim $(CONFIG) sweep noisesweep testmode --corner $(CORNERS) --samples 0 \
+	  --out $(REVIEW)/curves
+	$(PYTHON) -m gadtest.curves $(REVIEW)/curves/spec doc/records doc/plots
+
+# The datasheet's table: every row at every corner with the drawn blocks from
+# their schematics, beside the extracted figures of the last whole signoff run
+SHEET_BENCHES := ac noise iip3 chain stability startup testmode testquiet model
+sheet: all layout
+	signoff sim $(CONFIG) $(SHEET_BENCHES) --corner $(CORNERS) --samples 0 --schematic \
+	  --out $(REVIEW)/sheet-schematic
+	$(PYTHON) -m gadtest.sheet $(REVIEW)/sheet-schematic/spec/values.csv \
+	  build/signoff/gadtest_lna/spec/values.csv | tee doc/records/sheet.md
 
 # L and Q of the three coils at 2.44 GHz
 coil:

@@ -20,15 +20,16 @@ ff_cold at 1.32 V and -40 C). The review benches that no row judges (``supply``,
 ``trip``, ``testlate``) were run with ``signoff sim`` at the corners named,
 which ``make review`` repeats.
 
-Rows R8 to R16 and R18 were found in a second review of that front end, after
+Rows R8 to R18 were found in a second review of that front end, after
 its corner runs, and were repaired before and while the amplifier core
 ``lna``, its ``bias`` and the output ``buffer`` were drawn. Their figures come
 from the drawn front end: ``lna``, ``bias`` and ``buffer`` simulated from their
 extraction (capacitance only), ``detector`` and ``comparator`` from their
 schematics. A figure marked *schematic* was run with ``--schematic``, which
 simulates the drawn blocks from their schematics. The whole ``signoff run``
-named in a row is the one of the sources that closed the drawing. R17 belongs
-to the real-number model, which is not built yet.
+named in a row is the one of the sources that closed the drawing. R17
+belongs to the real-number model, and its figures come from the sources that
+added the model, the sequencer bench and the flow.
 
 2. Findings
 ===========
@@ -140,7 +141,7 @@ The table below holds one row for each finding.
        43.5 CPU seconds (``signoff sim signoff/gadtest_lna.toml testmode
        --corner tt --samples 0``, user plus system time), the whole
        ``signoff run`` 23.7 CPU minutes, 3 minutes 4 seconds on 8 cores.
-       Drawn front end: section 5 gives the times; one ``testmode`` run at
+       Drawn front end: section 7 gives the times; one ``testmode`` run at
        tt on the extraction takes about 200 CPU seconds, over the 120 s
        budgeted for one run, and the whole ``signoff run`` 102.1 CPU
        minutes, within the 140 budgeted.
@@ -301,6 +302,24 @@ The table below holds one row for each finding.
        ``signoff run signoff/buffer.toml`` in CI
      - The source-coil slip is caught by the gain row; the finger slip is
        caught by LVS. Both configurations print faults PASS.
+   * - R17
+     - The model's agreement row cannot catch a slip inside a block: the
+       model's block runs and the whole front end share the faulty netlist,
+       so both move together and ``gain_error_db`` stays small.
+     - major
+     - The fault that moves a figure of the model is a slip in the detector,
+       which signoff simulates from its schematic: the gate divider drawn
+       with its two cap_cmim sizes swapped (8.5 um in series, 13 um to vss).
+       It lowers the model's detector law and is aimed at the transistor row
+       it crosses, ``detector_rise``. The model's own tests check how it
+       composes the blocks: a known a1, a3 and noise figure in, the known
+       cascade gain, intercept, noise figure and trip out.
+     - The faults check of ``signoff run signoff/gadtest_lna.toml`` in CI,
+       and ``tests/test_model.py``
+     - With the slip, ``testmode`` on the extracted core rises 8.09 mV at tt
+       and 6.36 mV at ss_hot against the 20 mV row, and the flag stays clear
+       with the tone (``tests/patched.sh`` run of ``testmode`` at tt and
+       ss_hot). The model's tests pass.
    * - R18
      - With ``test_en`` low the followers' sinks are off and ``ref`` with the
        tester's channel drifts high; after ``test_en`` rises it needs
@@ -586,7 +605,77 @@ strobe is 2.71 mV, at ``ff_cold_rcworst`` with the tone on. No crossing
 misses a row, so none is added to the models configuration; the table above
 is the record.
 
-5. Budgets as built
+5. Real-number model
+====================
+
+The model composes block runs made at each corner on the netlists that
+signoff simulates (``lna``, ``bias`` and ``buffer`` extracted): the core's a1
+from an AC analysis, its noise figure from ``.noise``, its a3 from the IM3
+product's ratio to the fundamental in a two-tone transient at -30 dBm a tone,
+the buffer's a1 and a3 referred to its own gate, and the detector's rise at
+the node amplitude of the -25 dBm tone and at half of it, near the 10 mV
+rise. Its gain with a -30 dBm tone is compared with a transient of the whole
+front end at the same corner.
+
+The table below gives the agreement from the whole ``signoff run`` of the
+sources that added the model (extracted core), and from ``make sheet``
+(every block from its schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model gain, extracted (dB)
+     - Transistors, extracted (dB)
+     - Error, extracted (dB)
+     - Error, schematic (dB)
+   * - tt
+     - 17.02
+     - 16.99
+     - 0.028
+     - 0.023
+   * - ss_hot
+     - 15.82
+     - 15.79
+     - 0.030
+     - 0.020
+   * - ss_cold
+     - 15.53
+     - 15.52
+     - 0.013
+     - 0.000
+   * - ff_cold
+     - 17.78
+     - 17.75
+     - 0.023
+     - 0.020
+
+The review found the small-signal composition exact to about 0.2 dB, and the
+built model agrees within 0.03 dB. The rest is the 2 ps transient's own
+error and the cubic terms at -30 dBm. The model's intercept lies 0.3 to
+0.6 dB under the ``iip3`` bench's at every corner, and its trip gain with
+the -25 dBm tone lies within 0.22 dB of the transistors' (``make
+model-records`` against ``make tripgain VIEW=--schematic``: 10.73 against
+10.66 dB at tt, 10.80 against 10.61 dB at ss_hot, 9.41 against 9.33 dB at
+ss_cold, 10.32 against 10.54 dB at ff_cold).
+
+6. Sequencer
+============
+
+The comparator's clock gate is the kit's latch clock gate, which holds the
+enable while ``clk`` is high. A strobe under way when ``rst_n`` or
+``test_en`` falls with ``clk`` high therefore ends at the next falling edge
+of ``clk`` and not at once. The decision it makes is ignored in reset, so
+this was kept, and the sequencer bench checks the strobe at that edge.
+
+The sequencer bench and the reset test print no failure and no unknown
+output, and the planted logic slip (the done edge one falling edge early)
+gives 16 failures. The routed sequencer has no route violation, a worst
+setup slack of 14.10 ns at the slow corner and a worst hold slack of
+0.130 ns at the fast corner, with the 5% derate. All figures are from the
+whole ``signoff run``, whose faults check planted the logic slip.
+
+7. Budgets as built
 ===================
 
 The supply power of the whole front end in normal operation is 7.10 mW at tt
@@ -599,9 +688,18 @@ CPU time, with ``lna``, ``bias`` and ``buffer`` drawn and every row on their
 extraction (user plus system time from ``/usr/bin/time`` on this machine's 8
 cores):
 
-- The whole ``signoff run signoff/gadtest_lna.toml``: 102.1 CPU minutes,
-  14 minutes 38 seconds of wall time, within the 140 CPU minutes budgeted.
-  The first front end, all schematics, took 23.7 CPU minutes (R6).
+- The whole ``signoff run signoff/gadtest_lna.toml`` with the model, the
+  sequencer bench and the flow: 104.6 CPU minutes, within the 140 CPU
+  minutes budgeted. Its 20 minutes 51 seconds of wall time were measured
+  while ``make sheet`` and ``make model-records`` shared the cores. Before
+  the model, the bench and the flow were added it took 102.1 CPU minutes and
+  14 minutes 38 seconds, and the first front end, all schematics, took 23.7
+  CPU minutes (R6).
+- One ``model`` run at ss_cold, its slowest corner: 108.3 CPU seconds
+  including signoff's extraction and LVS, within the 120 s budgeted. The
+  ``logic`` bench took 20.2 CPU seconds and the ``flow`` bench 61.1 CPU
+  seconds (50.8 s of wall time on two cores), within the 10 minutes
+  budgeted. Each was run alone with ``signoff sim``.
 - One ``testmode`` run at tt, ``signoff sim signoff/gadtest_lna.toml testmode
   --corner tt --samples 0``: 201.5 CPU seconds, which include signoff's
   extraction and LVS of the three drawn blocks before the simulation and

@@ -40,9 +40,9 @@ set_input_delay -clock clk -max 5.0 [get_ports {rst_n test_en}]
 set_input_delay -clock clk -min 0.0 [get_ports {rst_n test_en}]
 
 # Comparator decision
-# The SR latch behind the StrongARM is cleared at the strobe's rise and holds
-# through the precharge, so decision moves only after a rising strobe. 10 ns
-# is the resolve time allowed for a small input.
+# The SR latch behind the StrongARM holds through the precharge, so decision
+# moves only after a rising strobe. 10 ns is the resolve time allowed for a
+# small input.
 set_input_delay -clock strobe -max 10.0 [get_ports decision]
 set_input_delay -clock strobe -min 0.0  [get_ports decision]
 

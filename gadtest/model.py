@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gadtest.measure import first_rise, source_amplitude, tone_phasors
+from gadtest.measure import first_rise, source_amplitude, tone_phasors, tone_window
 from gadtest.table import MeasureError, read_table
 
 TONE_HZ      = 2.44e9
@@ -134,6 +134,20 @@ def deck(title, includes, body, control):
     return "\n".join(lines)
 
 
+def record_lines(name, nodes, step, stop, start):
+    """Transient that writes the named node voltages to NAME.txt."""
+    probes = " ".join(f"v({node})" for node in nodes.values())
+    lets = "\n".join(f"let {vector} = v({node})" for vector, node in nodes.items())
+    return f"""save {probes}
+tran {step} {stop} {start}
+linearize {probes}
+{lets}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {" ".join(nodes)}
+"""
+
+
 def core_deck(includes, tone_amp):
     """Core with its coils and bias, loaded by the buffer, the detector and the
     comparator as in normal operation: output impedance, noise and two tones."""
@@ -181,15 +195,7 @@ echo "zout_im = $&zout_im"
 
 * Only the product's ratio to the fundamental is read, which a 10 ps
 * step holds within 0.1 dB, so the run takes a quarter of a 2 ps one.
-save v(out) v(rfout)
-tran 10p 35.1n 10n
-linearize v(out) v(rfout)
-let node = v(out)
-let out = v(rfout)
-set wr_singlescale
-set wr_vecnames
-wrdata core.txt node out
-"""
+""" + record_lines("core", {"node": "out", "out": "rfout"}, "10p", "35.1n", "10n")
     return deck("core, two tones", includes, body, control)
 
 
@@ -224,15 +230,7 @@ ac lin 1 {TONE_HZ:.9g} {TONE_HZ:.9g}
 let buffer_a1 = mag(v(rfout) / v(gate))
 echo "buffer_a1 = $&buffer_a1"
 
-save v(gate) v(rfout)
-tran 10p 35.1n 10n
-linearize v(gate) v(rfout)
-let gate = v(gate)
-let out = v(rfout)
-set wr_singlescale
-set wr_vecnames
-wrdata buffer.txt gate out
-"""
+""" + record_lines("buffer", {"gate": "gate", "out": "rfout"}, "10p", "35.1n", "10n")
     return deck("buffer, two tones", includes, body, control)
 
 
@@ -274,16 +272,10 @@ rsrc    source  rfin    50
 xfe     rfin rfout clk rst_n test_en ref tone_req pass done vdd 0 gadtest_lna
 {LOAD}"""
     control = """
-* The gain is settled to 0.001 dB from 10 ns on. A 2 ps step holds it within
-* 0.01 dB of the AC gain, where 10 ps loses 0.1 dB.
-save v(rfout)
-tran 2p 18.3n 8n
-linearize v(rfout)
-let out = v(rfout)
-set wr_singlescale
-set wr_vecnames
-wrdata frontend.txt out
-"""
+* Read from 8 ns on, the gain lies within 0.002 dB of that read from 15 to
+* 45 ns. A 2 ps step holds it within 0.01 dB of the AC gain, where 10 ps
+* loses 0.1 dB.
+""" + record_lines("frontend", {"out": "rfout"}, "2p", "18.3n", "8n")
     return deck("whole front end, one tone", includes, body, control)
 
 
@@ -317,7 +309,7 @@ def model_run(folder, image, coefficients, mode, level_dbm, extra=()):
 
 
 def build_model(folder, root):
-    image = folder / "model.vvp"
+    image = (Path(folder) / "model.vvp").resolve()
     sources = [str(root / "model" / name) for name in MODEL_FILES]
     result = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(root / "model"),
                              "-s", "model_bench", "-o", str(image), *sources],
@@ -392,7 +384,9 @@ def frontend_gain(folder, root, header, netlist):
     ngspice(folder, "frontend", frontend_deck(includes, tone_amp))
     time, table = read_table(folder / "frontend.txt", ["out"])
     out = tone_phasors(time, table["out"], [TONE_HZ], base_period=TONE_PERIODS)[TONE_HZ]
-    return 20 * math.log10(abs(out) / tone_amp)
+    start, stop = tone_window(time, TONE_PERIODS)
+    level = float(np.mean(table["out"][(time >= start) & (time <= stop)]))
+    return 20 * math.log10(abs(out) / tone_amp), level
 
 
 def model_figures(folder, root, coefficients):
@@ -431,7 +425,8 @@ def main(argv=None):
 
         coefficients, details = block_coefficients(folder, root, header, netlist)
         figures = model_figures(folder, root, coefficients)
-        figures["transistor_gain_db"] = frontend_gain(folder, root, header, netlist)
+        figures["transistor_gain_db"], details["rfout_dc_v"] = frontend_gain(folder, root, header,
+                                                                             netlist)
         figures["gain_error_db"] = abs(figures["model_gain_db"] - figures["transistor_gain_db"])
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)

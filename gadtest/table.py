@@ -2,6 +2,7 @@
 # table.py              reader for ngspice wrdata tables
 # =============================================================================
 
+import csv
 import math
 from pathlib import Path
 
@@ -49,3 +50,28 @@ def read_table(path, columns):
     data = data[np.concatenate(([True], step > 0))]
     table = {name: data[:, header.index(name)] for name in columns}
     return data[:, 0], table
+
+
+def value_records(path):
+    """(line, row, where, value) of each record of a signoff values.csv; value
+    is None where the row was not measured."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MeasureError(f"{path}: not a values table (row, where, value)")
+        records = list(enumerate(reader, start=2))
+
+    for number, record in records:
+        text = record["value"]
+        value = None
+        if text not in ("", None):
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number '{text}'") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: value is not finite")
+        yield number, record["row"], record["where"] or "", value

@@ -7,14 +7,12 @@
 # the distance from the test level down to the tone at which the flag trips.
 
 import argparse
-import csv
 import math
 import re
 import sys
 from collections import defaultdict
-from pathlib import Path
 
-from gadtest.table import MeasureError
+from gadtest.table import MeasureError, value_records
 
 TEST_DBM     = -25.0
 THRESHOLD_MV = 10.0        # the tester forces ref this far above its reading
@@ -28,30 +26,18 @@ WHERE = re.compile(r"^(?P<corner>\S+)(?: tone_dbm=(?P<tone>\S+))?(?: sample (?P<
 
 def read_values(path, rows):
     """{(row, corner, tone, sample): value} for the named rows of a values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-
     values = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise MeasureError(f"{path}: not a values table (row, where, value)")
-        for number, record in enumerate(reader, start=2):
-            if record["row"] not in rows:
-                continue
-            match = WHERE.match(record["where"] or "")
-            if not match:
-                raise MeasureError(f"{path}:{number}: cannot read where '{record['where']}'")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise MeasureError(f"{path}:{number}: not a number '{record['value']}'") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: value is not finite")
-            tone = float(match["tone"]) if match["tone"] is not None else None
-            sample = int(match["sample"]) if match["sample"] is not None else 0
-            values[(record["row"], match["corner"], tone, sample)] = value
+    for number, row, where, value in value_records(path):
+        if row not in rows:
+            continue
+        match = WHERE.match(where)
+        if not match:
+            raise MeasureError(f"{path}:{number}: cannot read where '{where}'")
+        if value is None:
+            raise MeasureError(f"{path}:{number}: not a number ''")
+        tone = float(match["tone"]) if match["tone"] is not None else None
+        sample = int(match["sample"]) if match["sample"] is not None else 0
+        values[(row, match["corner"], tone, sample)] = value
     if not values:
         raise MeasureError(f"{path}: none of the rows {', '.join(sorted(rows))}")
     return values

@@ -30,18 +30,18 @@ module sequencer_tb;
     localparam int  STROBES         = 4;
 
     // -------------------------------------------------------------------------
-    // Healthy part at the typical corner
+    // Healthy part: the model bench's coefficients at tt, extracted core
     // -------------------------------------------------------------------------
 
-    localparam real CORE_A1         = 7.6;         // 17.6 dB node gain
-    localparam real CORE_A3         = -60.0;
-    localparam real CORE_NF_DB      = 2.3;
-    localparam real BUFFER_A1       = 0.58;
-    localparam real BUFFER_A3       = -0.4;
-    localparam real TAU_NS          = 20.0;
+    localparam real CORE_A1         = 9.256;       // 19.3 dB node gain
+    localparam real CORE_A3         = -38.73;
+    localparam real CORE_NF_DB      = 2.262;
+    localparam real BUFFER_A1       = 0.7687;
+    localparam real BUFFER_A3       = -0.2796;
+    localparam real DETECTOR_SCALE  = 0.8003;      // 35.3 mV at -25 dBm
+    localparam real DETECTOR_POWER  = 1.730;
+    localparam real TAU_NS          = 14.43;
     localparam real THRESHOLD       = 10e-3;
-    localparam real HEALTHY_RISE    = 36e-3;
-    localparam real TRIP_DROP_DB    = 6.5;
     localparam real LOW_GAIN_DB     = 8.0;
 
     typedef enum {TONE_IN_PAUSE, TONE_NEVER, TONE_LATE, TONE_EARLY} tone_plan_t;
@@ -332,9 +332,6 @@ module sequencer_tb;
     // Cases
     // -------------------------------------------------------------------------
 
-    real source_amplitude;
-    real node_amplitude;
-
     initial begin
         #(WATCHDOG_CYCLES * 2.0 * HALF_NS);
         $display("sequencer_tb: watchdog after %0d clock periods", WATCHDOG_CYCLES);
@@ -344,21 +341,13 @@ module sequencer_tb;
     initial begin
         failures = 0;
 
-        // The detector's law comes from two figures of the screen. A healthy
-        // part rises 36 mV and the rise falls to the 10 mV threshold 6.5 dB
-        // lower in gain, so power = 20 log10(3.6) / 6.5 = 1.71 and scale puts
-        // 36 mV at the healthy node amplitude. That amplitude is the cubic's
-        // fundamental, which is what the detector's one-bin DFT sees.
-        source_amplitude = $sqrt(2.0 * SOURCE_OHM * 1e-3 * $pow(10.0, TONE_DBM / 10.0));
-        node_amplitude   = CORE_A1 * source_amplitude + 0.75 * CORE_A3 * source_amplitude ** 3;
-
         frontend.core.a1            = CORE_A1;
         frontend.core.a3            = CORE_A3;
         frontend.core.nf_db         = CORE_NF_DB;
         frontend.buffer.a1          = BUFFER_A1;
         frontend.buffer.a3          = BUFFER_A3;
-        frontend.detector.power     = 20.0 * $log10(HEALTHY_RISE / THRESHOLD) / TRIP_DROP_DB;
-        frontend.detector.scale     = HEALTHY_RISE / $pow(node_amplitude, frontend.detector.power);
+        frontend.detector.power     = DETECTOR_POWER;
+        frontend.detector.scale     = DETECTOR_SCALE;
         frontend.detector.tau_ns    = TAU_NS;
         frontend.detector.threshold = THRESHOLD;
         tone.level_dbm              = TONE_DBM;

@@ -185,3 +185,11 @@ def test_model_fails_without_a_coefficient(image, tmp_path):
     partial = {name: value for name, value in KNOWN.items() if name != "buffer_a3"}
     with pytest.raises(MeasureError):
         model.model_run(tmp_path, image, partial, "gain", -30.0)
+
+
+def test_model_runs_from_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    folder = Path("corner")
+    folder.mkdir()
+    image = model.build_model(folder, ROOT)
+    assert "gain_db" in model.model_run(folder, image, KNOWN, "gain", -30.0)

@@ -1,0 +1,55 @@
+* gadtest-lna noisesweep: noise figure from 1.44 to 3.44 GHz
+* =============================================================================
+* noisesweep.sp         noise figure over frequency
+* =============================================================================
+
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/gadtest_lna.spice
+.include $ROOT/spice/sequencer.spice
+
+* -----------------------------------------------------------------------------
+* Supply, test pins and tester meter
+* -----------------------------------------------------------------------------
+
+vsup    supply  0       {vdd}
+llead   supply  lead    1n
+rlead   lead    vdd     0.5
+
+vclk    clk_src 0       0
+rclk    clk_src clk     50
+vrst    rst_n   0       0
+vtest   test_en 0       0
+
+rmeter  ref     meter   100
+cmeter  meter   0       50p
+
+* -----------------------------------------------------------------------------
+* RF source, front end and mixer load
+* -----------------------------------------------------------------------------
+
+* The source resistor is noiseless, so its 290 K noise is added below at
+* every corner instead of at the corner temperature.
+vin     source  0       dc 0 ac 1
+rsrc    source  rfin    50 noisy=0
+
+xfe     rfin rfout clk rst_n test_en ref tone_req pass done vdd 0 gadtest_lna
+* an 11.5 um square cap_cmim is 200 fF at the typical corner
+xcload  rfout   0       cap_cmim w=11.5u l=11.5u
+
+.control
+set num_threads=1
+
+noise v(rfout) vin lin 101 1.44e9 3.44e9
+setplot noise1
+
+let source_noise = 4 * 1.380649e-23 * 290 * 50
+let nf = 10 * log10(1 + inoise_spectrum^2 / source_noise)
+let nf_mid = nf[50]
+echo "nf_db = $&nf_mid"
+
+set wr_singlescale
+set wr_vecnames
+wrdata noisesweep.txt nf
+.endc
+
+.end

@@ -33,14 +33,15 @@ coils are pi models of a published spiral and sit outside the drawn core.
 
 ## 2. Results
 
-The table below gives the worst figure of each row of the specification over
-the four corners of the locked limits (tt at 1.20 V and 27 C, ss_hot at
-1.08 V and 85 C, ss_cold at 1.08 V and -40 C, ff_cold at 1.32 V and -40 C).
-Every figure comes from one `signoff run signoff/gadtest_lna.toml` of these
-sources. The amplifier core `lna`, its `bias` and the output `buffer` are
-drawn, and every row simulates them from their extraction (capacitance only);
-the detector and the comparator are not drawn yet and run from their
-schematics. Signoff prints such a mixed netlist as "met on the schematic".
+The table below follows the datasheet (`doc/datasheet.md`, section 4) and
+gives the worst figure of each row over the four corners of the locked
+limits (tt at 1.20 V and 27 C, ss_hot at 1.08 V and 85 C, ss_cold at 1.08 V
+and -40 C, ff_cold at 1.32 V and -40 C). Every figure comes from one whole
+`signoff run signoff/gadtest_lna.toml` of these sources, which ends SIGNOFF
+PASS. The amplifier core `lna`, its `bias` and the output `buffer` are drawn
+and simulated from their extraction (capacitance only); the detector and the
+comparator are not drawn and run from their schematics. Signoff prints such a
+mixed netlist as "met on the schematic".
 
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
@@ -59,26 +60,22 @@ schematics. Signoff prints such a mixed netlist as "met on the schematic".
 | Pass flag without a tone (`testquiet.pass_flag`) | 0 | 0 at every corner | all | extracted core, schematic detector and comparator |
 | Detector rise, 20 mismatch samples | at least 20 mV | 33.12 mV | tt | extracted core, schematic detector |
 | Pass and clear flags, 20 mismatch samples | 1 and 0 | right in every sample | tt | extracted core, schematic detector and comparator |
+| Model gain against the transistors (`model.gain_error_db`) | at most 0.5 dB | 0.030 dB | ss_hot | model against extracted core |
+| Failed checks of the sequencer bench (`logic.failures`) | 0 | 0 | | RTL and model in Icarus |
+| Unknown outputs after reset (`logic.unknown_outputs`) | 0 | 0 | | RTL in Icarus |
+| Route violations of the sequencer (`flow.route_violations`) | 0 | 0 | | routed on sg13g2_stdcell |
+| Worst setup slack (`flow.setup_slack_ns`) | at least 0 ns | 14.10 ns | slow Liberty, 5% derate | routed |
+| Worst hold slack (`flow.hold_slack_ns`) | at least 0 ns | 0.130 ns | fast Liberty, 5% derate | routed |
 
-"Extracted core" means `lna`, `bias` and `buffer` extracted. The real-number
-model, the sequencer's own bench and its OpenROAD flow are not built yet, so
-their rows stand open in `signoff/pending`.
-
-Supply current of each block in normal operation, from device currents in the
-same run's `chain` bench (mA):
-
-| Corner | lna | buffer | bias | detector | comparator | sum | power |
-|---|---|---|---|---|---|---|---|
-| tt | 4.17 | 1.52 | 0.20 | 0.001 | 0.000 | 5.90 | 7.10 mW |
-| ss_hot | 3.01 | 1.10 | 0.16 | 0.002 | 0.000 | 4.28 | 4.63 mW |
-| ss_cold | 2.09 | 0.79 | 0.13 | 0.001 | 0.000 | 3.01 | 3.26 mW |
-| ff_cold | 5.32 | 1.96 | 0.25 | 0.001 | 0.000 | 7.52 | 9.96 mW |
+"Extracted core" means `lna`, `bias` and `buffer` extracted. The datasheet
+gives every row at every corner with schematic and extracted columns, each
+block's supply current, the coils, the test mode and the model.
 
 The gain screen: with the -25 dBm tone, the flag sets for a nominal part down
-to a gain at `rfout` of 9.33 to 10.66 dB over the four corners (schematic; 9.21 dB at
-ss_cold extracted), against the 11 dB row. Over 20 mismatch samples at tt the
-trip gain spreads over 7.2 to 12.2 dB (sigma 1.23 dB, schematic), which is the screen's resolution.
-The design review gives each corner and how it was run.
+to a gain at `rfout` of 9.33 to 10.66 dB over the four corners (schematic;
+9.21 dB at ss_cold extracted), and the real-number model puts it at 9.41 to
+10.80 dB. Over 20 mismatch samples at tt the trip gain spreads over 7.2 to
+12.2 dB (sigma 1.23 dB, schematic), which is the screen's resolution.
 
 The three coils scale the cited spiral at equal Q, which is 8.81 at 2.44 GHz
 for each of them (`make coil`, from the coil model's Y parameters).
@@ -107,10 +104,11 @@ on Metal5 beside a line wider and longer than 10 um (`lna`, at least
 ## 3. Running it
 
 The tools must be on PATH: `signoff`, ngspice 45 with its d_cosim and Icarus
-support, xschem, Magic, Icarus Verilog, GNU make and Python 3 with NumPy,
-pytest and the klayout module. `PDK_ROOT` must hold ihp-sg13g2. On a fresh
-machine `bash .ci/run` installs the Python and Debian packages and then runs
-the tests. After that, these commands run the design.
+support, xschem, Magic, Icarus Verilog, OpenROAD with its flow scripts in
+`FLOW_HOME`, GNU make and Python 3 with NumPy, pytest and the klayout
+module; `make curves` also needs matplotlib. `PDK_ROOT` must hold
+ihp-sg13g2. On a fresh machine `bash .ci/run` installs the Python and Debian
+packages and then runs the tests. After that, these commands run the design.
 
 ```
 make layout     # draws lna, bias and buffer with Magic into build/layout
@@ -122,8 +120,11 @@ make test       # unit tests, the rules, then signoff run on every configuration
 The design-review runs, outside CI, are `make review` (vdd impedance,
 comparator trip point, late tone), `make crossings`, `make tripgain`,
 `make tripspread`, `make mismatch`, `make entry`, `make iip3levels`,
-`make slips` and `make startup-faults`; `make coil` prints L and Q of the
-three coils, and `make plots` redraws the pictures of the drawn blocks.
+`make slips` and `make startup-faults`. The records too long for CI run on
+the real-number model with `make model-records`, and `make sheet` and
+`make curves` make the datasheet's table and curves; their results are kept
+in `doc/records/` and `doc/plots/`. `make coil` prints L and Q of the three
+coils, and `make plots` redraws the pictures of the drawn blocks.
 
 ## 4. Test pattern
 
@@ -145,13 +146,12 @@ The tester has DC pins, a clock and one CW source at 2.44 GHz.
 
 The project needs the sign-off tool `signoff`, which judges every figure
 against the locked limits of the specification. Only a last line of
-SIGNOFF PASS is signed off. The front end ends SIGNOFF OPEN, because the rows
-listed in `signoff/pending` are not met yet; the drawn blocks' own
-configurations end SIGNOFF PASS. `make test` prints that list. The whole
-`signoff run signoff/gadtest_lna.toml` took 102.1 CPU minutes, 14 minutes 38
-seconds of wall time on 8 cores, and `bash .ci/run` on a clean clone took
-15 minutes 23 seconds (both timed with `/usr/bin/time`; the design review,
-section 5, gives the budgets).
+SIGNOFF PASS is signed off. The front end and each drawn block's own
+configuration end SIGNOFF PASS; `make test` prints `signoff/pending`, which
+holds no open row. The whole `signoff run signoff/gadtest_lna.toml` took
+104.6 CPU minutes, and `bash .ci/run` on a clean clone took {CIWALL} of
+wall time on 8 cores (both timed with `/usr/bin/time`; the design review,
+section 7, gives the budgets).
 
 ## 6. Repository
 
@@ -163,8 +163,11 @@ The sources are laid out as in the table below.
 | `layout/` | Magic scripts that draw `lna`, `bias` and `buffer`, the GDS fix-up, the rule script and the picture script |
 | `spice/` | the coil model and the top level `gadtest_lna` with the sequencer's d_cosim wrapper |
 | `rtl/` | the test sequencer in SystemVerilog |
+| `model/` | the real-number SystemVerilog model of the front end and its bench |
+| `tb/` | the sequencer's self-checking testbench and reset test |
+| `flow/` | the script, constraints and settings that take the sequencer through the stock OpenROAD flow |
 | `benches/` | ngspice decks, one for each bench |
-| `gadtest/` | measurements that the benches' post scripts run, and the coil's L and Q |
+| `gadtest/` | measurements that the benches' post scripts run, the model bench, the coil's L and Q, and the datasheet's table, records and curves |
 | `signoff/` | the sign-off configurations (front end and each drawn block), the copy of the locked limits and the open items; `signoff/crossings/` holds the crossing corners, run outside CI |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review, one note for each design failure and the pictures of the drawn blocks |
+| `doc/` | the datasheet, the design review, one note for each design failure, the records of the runs outside CI and the pictures |

@@ -1,0 +1,384 @@
+# gadtest-lna datasheet
+
+## 1. Description
+
+gadtest-lna is a 2.44 GHz low-noise amplifier hard macro for the receiver of a
+wireless microcontroller on IHP SG13G2. It is built in sg13_lv MOS and runs
+from one supply of 1.08 to 1.32 V over -40 to 85 C. An inductively
+degenerated cascode amplifies the 50 ohm antenna signal and an NMOS source
+follower drives the 200 fF input of the mixer. Its gain is at least 15.58 dB
+at the worst corner with the core drawn and extracted, against the 11 dB of
+the specification.
+
+A production test mode lets a tester that has only DC pins, a clock and one
+CW source check the gain. A source-follower peak detector on the amplifier's
+output node is compared with a matched replica that has no RF input. The
+tester reads the replica's level on `ref` and forces it 10 mV higher, and a
+StrongARM comparator, clocked by a synthesised test sequencer, decides first
+with no tone and then with a -25 dBm tone, and latches a pass flag.
+
+The macro holds five analog blocks and the sequencer. Three coils are pi
+models of a published spiral and sit outside the drawn core.
+
+| Block | Cell | Function | View in the figures |
+|---|---|---|---|
+| Amplifier core | `lna` | cascode M1 and M2, DC block, gate and cascode feeds, de-Q rppd, damped vdd decoupling | drawn, extracted |
+| Bias | `bias` | constant-gm loop for the amplifier and buffer, Vgs/R loop for the detector | drawn, extracted |
+| Output buffer | `buffer` | NMOS follower and sink into 200 fF | drawn, extracted |
+| Detector | `detector` | detector and replica followers with rhigh and cap_cmim filters | schematic |
+| Comparator | `comparator` | StrongARM latch with an SR latch | schematic |
+| Sequencer | `sequencer` | test sequence, kit clock gate for the strobe | RTL in d_cosim, routed on sg13g2_stdcell |
+
+## 2. Pins
+
+The pins of the front end `gadtest_lna` are listed in the table below. Levels
+are at tt unless a range is given.
+
+| Pin | Direction | Kind | Level | Source or load |
+|---|---|---|---|---|
+| `rfin` | input | RF | AC coupled inside the core | 50 ohm antenna through the gate coil |
+| `rfout` | output | RF | 0.560 V DC at tt | 200 fF mixer input |
+| `clk` | input | CMOS | 0 to vdd | tester clock, 20 MHz, stopped during the tone pause |
+| `rst_n` | input | CMOS | 0 to vdd | tester; low holds the sequencer in reset |
+| `test_en` | input | CMOS | 0 to vdd | tester; high enables the detector's sinks and the sequencer |
+| `ref` | inout | analog | in test mode 0.680 V (ss_cold) to 0.987 V (ff_cold), read then forced 10 mV higher | tester meter and force channel, 100 ohm and 50 pF |
+| `tone_req` | output | CMOS | 0 to vdd | tester |
+| `pass` | output | CMOS | 0 to vdd | tester |
+| `done` | output | CMOS | 0 to vdd | tester |
+| `vdd` | supply | | 1.08 to 1.32 V | 1 nH and 0.5 ohm lead in every bench |
+| `vss` | supply | | 0 V | |
+
+The level of `rfout` is its mean over the model bench's transient of the
+whole front end at tt (`rfout_dc_v`, extracted core), and that of `ref` is
+the settled test-mode level from `make entry`.
+
+## 3. Operating conditions
+
+The macro is specified over the conditions below. The corners of every table
+pair them as shown.
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.20 V | 27 C | typical |
+| ss_hot | slow | 1.08 V | 85 C | worst case |
+| ss_cold | slow | 1.08 V | -40 C | worst case |
+| ff_cold | fast | 1.32 V | -40 C | best case |
+
+Five crossings of these ranges (slow and cold with best-case passives, fast
+and hot at low supply with either, fast and cold with worst-case passives)
+were run once outside CI. Every row holds there, as the design review's
+section 4 gives.
+
+## 4. Electrical characteristics
+
+The table below gives every row of the specification at every corner, with
+the drawn blocks from their schematics (sch) and from their extraction
+(ext). The detector and the comparator are not drawn and always run from
+their schematics. The ext columns come from one whole
+`signoff run signoff/gadtest_lna.toml` of these sources (SIGNOFF PASS), the
+sch columns from `make sheet`, which runs the same benches with
+`--schematic`. Supply power is a row at tt only, so its ext column holds tt
+alone.
+
+| Row | Limit | tt sch | tt ext | ss_hot sch | ss_hot ext | ss_cold sch | ss_cold ext | ff_cold sch | ff_cold ext |
+|---|---|---|---|---|---|---|---|---|---|
+| Gain at 2.44 GHz into 200 fF (dB) | at least 11 | 17.70 | 17.01 | 16.65 | 15.82 | 16.36 | 15.58 | 18.31 | 17.77 |
+| Largest S11, 2.40 to 2.48 GHz (dB) | at most -8 | -12.60 | -16.51 | -10.96 | -14.89 | -11.98 | -14.56 | -14.18 | -18.71 |
+| Noise figure at 2.44 GHz (dB) | at most 4.5 | 2.18 | 2.26 | 2.88 | 3.02 | 2.18 | 2.32 | 1.60 | 1.64 |
+| IIP3, 2.44 and 2.48 GHz (dBm) | at least -12 | -2.54 | -3.71 | -4.62 | -5.61 | -7.82 | -8.95 | -1.25 | -2.32 |
+| Supply power (mW) | at most 12 | 7.11 | 7.10 | 4.64 | - | 3.28 | - | 9.97 | - |
+| Stability factor mu, 0.1 to 20 GHz | at least 1.0 | 1.34 | 1.27 | 1.24 | 1.19 | 1.21 | 1.17 | 1.44 | 1.35 |
+| Bias start-up (us) | at most 10 | 0.04 | 0.04 | 0.16 | 0.16 | 0.29 | 0.29 | 0.00 | 0.00 |
+| Transient gain of the whole front end (dB) | at least 11 | 17.64 | 16.91 | 16.55 | 15.65 | 16.08 | 15.19 | 18.25 | 17.68 |
+| Detector rise at -25 dBm (mV) | at least 20 | 40.7 | 36.2 | 34.3 | 29.8 | 39.5 | 34.8 | 45.2 | 41.4 |
+| Detector settling (ns) | at most 100 | 41.6 | 41.7 | 55.8 | 56.2 | 42.9 | 42.8 | 29.5 | 29.7 |
+| Pass flag with the tone | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| Pass flag without a tone | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Model gain against the transistors (dB) | at most 0.5 | 0.023 | 0.028 | 0.020 | 0.030 | 0.000 | 0.013 | 0.020 | 0.023 |
+
+The table is printed by `python3 -m gadtest.sheet` and kept in
+`doc/records/sheet.md`. The stretch goal of 3.5 dB noise figure at tt is met
+with 2.26 dB (ext). Bias start-up is read after a 10 us supply ramp; at
+ff_cold both loops reach 90% of their current before the supply reaches 90%
+of its final value, so the figure is 0.
+
+In the mismatch run of the same signoff run (20 samples at tt, extracted
+core) the detector rises 33.1 to 40.2 mV, the flag sets with the tone and
+stays clear without it in every sample. 20 samples at ss_hot and ff_cold
+(`make mismatch`, design review R12) give a smallest rise of 31.4 mV and the
+right flags in all 80 runs.
+
+### 4.1 Supply current
+
+Each block's supply current in normal operation is taken from device
+currents in the same signoff run's `chain` bench (extracted core), with no
+source added inside the macro. The test path draws almost nothing with
+`test_en` low.
+
+| Corner | lna (mA) | buffer (mA) | bias (mA) | detector (mA) | comparator (mA) | sum (mA) | power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 4.172 | 1.519 | 0.203 | 0.001 | 0.000 | 5.896 | 7.10 |
+| ss_hot | 3.015 | 1.099 | 0.162 | 0.002 | 0.000 | 4.276 | 4.63 |
+| ss_cold | 2.089 | 0.788 | 0.133 | 0.001 | 0.000 | 3.012 | 3.26 |
+| ff_cold | 5.321 | 1.956 | 0.245 | 0.001 | 0.000 | 7.524 | 9.96 |
+
+## 5. Coils
+
+Every coil is a lumped pi model held outside the drawn core: series Ls, Rs
+and Cs, with Cox, Rb and Cb at each port. The load coil takes the values of
+the 20 um dummy-fill spiral of "Effects of Dummy patterns and Substrate on
+Spiral Inductors for Sub-micron RF ICs", Table I. The gate and source coils
+scale every impedance of it by k = L / 6.05 nH, which keeps Q at every
+frequency. L and Q at 2.44 GHz are extracted from the model's Y parameters as
+L = Im(-1/Y12)/w and Q = -Im(Y11)/Re(Y11) by `make coil`.
+
+| Coil | Instance | Ls | Rs | L at 2.44 GHz | Q at 2.44 GHz |
+|---|---|---|---|---|---|
+| Load | `Ld`, vdd to `out` | 6.05 nH | 6.60 ohm | 6.18 nH | 8.81 |
+| Gate | `Lg`, `rfin` to the core's `in` | 5.40 nH | 5.89 ohm | 5.52 nH | 8.81 |
+| Source | `Ls`, the core's `src` to vss | 0.65 nH | 0.709 ohm | 0.664 nH | 8.81 |
+
+## 6. Test mode
+
+### 6.1 Pattern
+
+The tester needs DC pins, a clock and one CW source at 2.44 GHz.
+
+1. Hold `rst_n` low and raise `test_en`. Coming from normal operation, `ref`
+   has drifted high on the tester's channel and needs up to 1.75 us to
+   settle within 0.5 mV (ss_cold, 100 ohm and 50 pF channel, `make entry`).
+   Wait 4 us before reading `ref`.
+2. Read `ref` and force it 10 mV above the reading.
+3. Release `rst_n` and run `clk` at 20 MHz.
+4. When `tone_req` rises, stop `clk`, start the -25 dBm tone into `rfin`,
+   wait 200 ns and restart `clk`.
+5. When `done` rises, read `pass`.
+
+The sequencer counts falling edges of `clk` after the release of `rst_n`, as
+the table below shows. A strobe is one high phase of `clk` passed by the kit's
+latch clock gate, and its decision is taken at the next falling edge.
+
+| Step | Falling edges | What happens |
+|---|---|---|
+| Quiet | 1 to 6 | two idle cycles, then strobes in cycles 3 to 6; any decision of 1 clears the pass condition |
+| Tone request | 6 | `tone_req` rises and stays high |
+| Tone | 7 to 12 | two idle cycles, then strobes in cycles 9 to 12; any decision of 0 clears the pass condition |
+| Done | 13 | `pass` is latched and `done` rises; both hold until reset |
+
+`rst_n` or `test_en` low resets `tone_req`, `pass` and `done` at once. A
+strobe under way when reset arrives with `clk` high ends at the next falling
+edge of `clk`, because the clock gate's latch holds while `clk` is high; the
+comparator's decision is then ignored.
+
+### 6.2 Trip gain
+
+With the -25 dBm tone the flag sets for a part whose gain at `rfout` lies
+above the trip gain in the table below. The transistor figures are from
+`make tripgain` (tone stepped in 2 dB steps on the nominal part), the model's
+from `make model-records` (section 7).
+
+| Corner | Transistors, schematic (dB) | Transistors, extracted (dB) | Model (dB) | Tone that puts the trip at 11 dB (model) |
+|---|---|---|---|---|
+| tt | 10.66 | | 10.73 | -25.27 dBm |
+| ss_hot | 10.61 | | 10.80 | -25.20 dBm |
+| ss_cold | 9.33 | 9.21 | 9.41 | -26.58 dBm |
+| ff_cold | 10.54 | | 10.32 | -25.69 dBm |
+
+The trip gain of the nominal part lies between 9.2 and 10.8 dB at every
+corner, so the flag fails every nominal part whose gain has fallen some 4 to
+6 dB. A part whose gain lies between its trip gain and the 11 dB row still
+passes. A tester that wants the trip at the row raises the tone to the level
+in the last column.
+
+Each part's trip moves with the offsets of the detector pair and the
+comparator. Over 20 mismatch samples at tt the trip gain spreads from 7.2 to
+12.2 dB (mean 10.35 dB, sigma 1.23 dB, schematic, `make tripspread` in 1 dB
+tone steps). That spread is the screen's resolution.
+
+### 6.3 What the flag does not see
+
+The flag reports the gain of the amplifier core at its output node, measured
+against the 10 mV step. It does not see:
+
+- the output buffer, which lies behind the detector's tap;
+- detuning or coil loss that costs little gain, because the de-Q resistor
+  holds the output node's Q near 1;
+- the noise figure, S11 and linearity;
+- a loss of gain smaller than the spread above.
+
+The comparator's noise is not part of the spread: ngspice has no periodic
+noise analysis and its devices are silent in transient.
+
+## 7. Real-number model
+
+A real-number SystemVerilog model of the front end (`model/`) runs in Icarus
+on a grid of 16 samples a period of 2.44 GHz. Its blocks follow the
+equations below, with x the available source voltage (Vs/2) and n a seeded
+Gaussian input noise.
+
+| Block | Equation | Coefficients |
+|---|---|---|
+| Amplifier core | node = a1 (x + n) + a3 (x + n)^3, n^2 = (F - 1) k T0 R B | `core_a1`, `core_a3`, `core_nf_db` |
+| Buffer | rfout = a1 node + a3 node^3, referred to its own gate | `buffer_a1`, `buffer_a3` |
+| Detector | det - rep = scale A^power - 10 mV, A the node's amplitude, reached with one time constant | `detector_scale`, `detector_power`, `detector_tau_ns` |
+| Comparator | decision = det - rep > 0 at the strobe's rise | offset 0 |
+
+The `model` bench takes every coefficient from block runs at the same corner
+on the netlists that signoff simulates (`lna`, `bias` and `buffer`
+extracted):
+
+- the core with its coils and bias, loaded by the buffer, the detector and
+  the comparator: a1 from an AC analysis, the noise figure to `rfout` from
+  `.noise`, a3 from the IM3 product's ratio to the fundamental in a two-tone
+  transient at -30 dBm a tone, and the output impedance;
+- the buffer, driven from the core's output impedance into 200 fF: a1 from an
+  AC analysis and a3 from a two-tone transient, both referred to its gate;
+- the detector in test mode, driven from the same impedance and loaded by
+  the comparator and the tester's channel: its rise at the node amplitude
+  that the -25 dBm tone gives and at half of it, which lies near the 10 mV
+  rise.
+
+The model then runs a -30 dBm tone, and the whole transistor front end runs
+the same tone at the same corner. The table below gives the coefficients and
+the agreement from the signoff run of section 4 (extracted core).
+
+| Corner | core a1 | core a3 (1/V^2) | buffer a1 | buffer a3 (1/V^2) | scale | power | tau (ns) | Model gain (dB) | Transistor gain (dB) | Error (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.256 | -38.7 | 0.769 | -0.28 | 0.800 | 1.730 | 14.4 | 17.02 | 16.99 | 0.028 |
+| ss_hot | 8.454 | 13.4 | 0.734 | -0.56 | 0.843 | 1.792 | 19.4 | 15.82 | 15.79 | 0.030 |
+| ss_cold | 8.104 | 14.4 | 0.744 | -1.28 | 0.924 | 1.709 | 14.6 | 15.53 | 15.52 | 0.013 |
+| ff_cold | 9.725 | -65.2 | 0.798 | -0.15 | 0.765 | 1.656 | 10.1 | 17.78 | 17.75 | 0.023 |
+
+The model's own figures sit beside the transistors' as follows.
+
+| Corner | Model IIP3 (dBm) | IIP3 row, ext (dBm) | Model noise figure (dB) | Noise row, ext (dB) |
+|---|---|---|---|---|
+| tt | -4.25 | -3.71 | 2.26 | 2.26 |
+| ss_hot | -6.06 | -5.61 | 3.02 | 3.02 |
+| ss_cold | -9.34 | -8.95 | 2.32 | 2.32 |
+| ff_cold | -2.66 | -2.32 | 1.64 | 1.64 |
+
+The records too long for CI run on the model (`make model-records`, kept in
+`doc/records/model-*.txt`): gain compression from -40 to -15 dBm, IM3 against
+level from -40 to -15 dBm a tone, and the trip gain against tone level from
+-34 to -18 dBm, at each corner. The input 1 dB compression point is
+-19.08 dBm at ss_cold and -15.85 dBm at ss_hot, and lies above -15 dBm at tt
+and ff_cold. The cubic holds to about its 1 dB point, so the sweeps stop
+at -15 dBm.
+
+The model's agreement row checks how it composes the blocks. A slip inside a
+block moves the model and the transistors together, so the planted detector
+slip is aimed at the transistor row `detector_rise` (design review, R17).
+
+## 8. Sequencer
+
+The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). Its
+flops take the falling edge of `clk`, and the strobe is made by the kit's
+latch clock gate `sg13g2_lgcp_1`. In every transistor bench it runs in Icarus
+through d_cosim, compiled with the kit's Verilog cell models.
+
+Its own testbench (`tb/sequencer_tb.sv`) runs it around the real-number
+model with the tt coefficients of section 7 and the tester's pattern. A
+healthy part passes; a part 8 dB low in gain, no tone, a tone that starts
+after the tone strobes, a tone on from the start, `rst_n` or `test_en`
+dropped in the middle of a sequence, and a clock held in its pause for
+100 cycles each give the right flag and `done`. The reset test
+(`tb/reset_tb.sv`) starts 24 trials from unknown or scrambled states with a
+fixed seed and fails on any unknown output after reset.
+
+The sequencer goes through the kit's stock OpenROAD flow onto sg13g2_stdcell
+by `flow/run.sh`, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners with a 5% derate. The figures below are from the signoff run
+of section 4.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Failed checks of the sequencer bench | 0 | 0 |
+| Unknown outputs after reset | 0 | 0 |
+| Route violations | 0 | 0 |
+| Worst setup slack (slow corner) | 14.10 ns | at least 0 |
+| Worst hold slack (fast corner) | 0.130 ns | at least 0 |
+| Cells after synthesis | 36 (770 um2) | |
+| Die | 96 x 94.5 um | |
+
+## 9. Layout
+
+The amplifier core, the bias and the buffer are drawn in Magic Tcl
+(`layout/*.tcl`), clean in the kit's DRC and matched in LVS, and extracted
+with capacitance only. The coils are not drawn: the core's `in`, `src`,
+`out` and vdd pins sit on its edge on the upper metals.
+
+| Block | Size (um) | Area (mm2) | Pins |
+|---|---|---|---|
+| `lna` | 231.24 x 345 | 0.0798 | `in src out vbias vdd vss` |
+| `bias` | 110.4 x 66.69 | 0.0074 | `vbias vbuf vdet vdd vss` |
+| `buffer` | 23 x 17.8 | 0.0004 | `in out vb vdd vss` |
+
+The pictures are in `doc/layout/` (`make plots`). The kit's latch-up and
+wide-metal rules are also measured by the project's own script
+(`make rules`): the largest distance from N+ outside an NWell to a
+substrate tie is 10.00 um (20 um allowed).
+
+## 10. Curves
+
+The curves below are drawn by `python3 -m gadtest.curves` (`make curves`)
+from `signoff sim` runs of these sources on the extracted core and from the
+records of sections 6 and 7.
+
+![Gain and S11 against frequency](plots/gain_s11.png)
+
+Gain into 200 fF and S11 from 1 to 4 GHz at every corner (`sweep`).
+
+![Noise figure against frequency](plots/noise_figure.png)
+
+Noise figure from 1.44 to 3.44 GHz at every corner (`noisesweep`).
+
+![Test-mode waveform](plots/test_waveform.png)
+
+`det`, `rep`, the strobe and `pass` through the test sequence at tt
+(`testmode`). `rep` sits 10 mV above `det` while there is no tone; with the
+tone `det` rises above it.
+
+![Trip gain against tone level](plots/trip_gain.png)
+
+Trip gain at `rfout` against tone level on the model at every corner, with
+the transistors' trip gain with the -25 dBm tone (schematic).
+
+## 11. Not met or not checked
+
+- One `testmode` run on the extracted core takes about 200 CPU s against the
+  120 s budgeted for one run. The whole signoff run stays within its budget
+  (section 12).
+- The detector and the comparator are not drawn, and the macro is not
+  assembled: no layout holds the drawn blocks, the detector, the comparator
+  and the routed sequencer together, so no DRC or LVS of the whole macro was
+  run.
+- The planted removal of the Vgs/R loop's start-up device still starts in
+  simulation, so that failing case does not fail; its cause is not traced
+  (design review, R9).
+- The trip gain of the nominal part lies under 11 dB at every corner, and
+  its spread over mismatch (sigma 1.23 dB) exceeds the 9 to 11 dB window, so
+  the screen passes some parts under the gain row and fails some above it.
+- The comparator's noise is not simulated (section 6.3).
+- The sequencer's routed timing uses the flow's one RC extraction rule set,
+  not separate worst and best RC.
+- The mismatch run on the extracted core is at tt; at ss_hot and ff_cold it
+  ran once outside CI (design review, R12).
+
+## 12. Runs
+
+Every figure above names the run that made it, from the list below.
+
+| Run | Command | Figures |
+|---|---|---|
+| Sign-off | `signoff run signoff/gadtest_lna.toml` | section 4 ext columns, supply current, model agreement, sequencer figures |
+| Schematic | `make sheet` | section 4 sch columns |
+| Curves | `make curves` | section 10 |
+| Model records | `make model-records` | sections 6.2 and 7 records |
+| Trip | `make tripgain`, `make tripgain TRIPAT=ss_cold`, `make tripspread` with `VIEW=--schematic` where marked | section 6.2 |
+| Coils | `make coil` | section 5 |
+| Test entry | `make entry` | sections 2 and 6.1 |
+| Mismatch | `make mismatch` | section 4 |
+
+The whole signoff run took 104.6 CPU minutes; `bash .ci/run` on a clean
+clone took {CI} of wall time on 8 cores.
