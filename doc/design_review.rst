@@ -713,6 +713,9 @@ cores):
   levels, took 91.4 CPU minutes, 12 minutes 14 seconds of wall time.
 
 CI: ``bash .ci/run`` on a clean clone of main with ../shared beside it and
-an empty HOME took 15 minutes 23 seconds of wall time on 8 cores (apt and
+an empty HOME took 19 minutes 37 seconds of wall time on 8 cores (apt and
 pip installs, the unit tests, the rules and ``signoff run`` on the four
-configurations), within the 30 minutes budgeted, and ended with exit 0.
+configurations, the model, the sequencer bench and the flow among them),
+within the 30 minutes budgeted, and ended with exit 0 and SIGNOFF PASS for
+every configuration. Before the model, the bench and the flow it took
+15 minutes 23 seconds.

@@ -149,7 +149,7 @@ against the locked limits of the specification. Only a last line of
 SIGNOFF PASS is signed off. The front end and each drawn block's own
 configuration end SIGNOFF PASS; `make test` prints `signoff/pending`, which
 holds no open row. The whole `signoff run signoff/gadtest_lna.toml` took
-104.6 CPU minutes, and `bash .ci/run` on a clean clone took {CIWALL} of
+104.6 CPU minutes, and `bash .ci/run` on a clean clone took 19 minutes 37 seconds of
 wall time on 8 cores (both timed with `/usr/bin/time`; the design review,
 section 7, gives the budgets).
 

@@ -105,8 +105,9 @@ of its final value, so the figure is 0.
 In the mismatch run of the same signoff run (20 samples at tt, extracted
 core) the detector rises 33.1 to 40.2 mV, the flag sets with the tone and
 stays clear without it in every sample. 20 samples at ss_hot and ff_cold
-(`make mismatch`, design review R12) give a smallest rise of 31.4 mV and the
-right flags in all 80 runs.
+with the drawn blocks from their schematics (`make mismatch
+VIEW=--schematic`, design review R12) give a smallest rise of 31.4 mV and
+the right flags in all 80 runs.
 
 ### 4.1 Supply current
 
@@ -175,7 +176,9 @@ comparator's decision is then ignored.
 With the -25 dBm tone the flag sets for a part whose gain at `rfout` lies
 above the trip gain in the table below. The transistor figures are from
 `make tripgain` (tone stepped in 2 dB steps on the nominal part), the model's
-from `make model-records` (section 7).
+from `make model-records` (section 7). The transistor trip records
+(`doc/records/tripgain-*.txt`, `tripspread.txt`) were made before the
+sequencer's strobe gate became the kit's cell, on the same analog circuits.
 
 | Corner | Transistors, schematic (dB) | Transistors, extracted (dB) | Model (dB) | Tone that puts the trip at 11 dB (model) |
 |---|---|---|---|---|
@@ -185,8 +188,8 @@ from `make model-records` (section 7).
 | ff_cold | 10.54 | | 10.32 | -25.69 dBm |
 
 The trip gain of the nominal part lies between 9.2 and 10.8 dB at every
-corner, so the flag fails every nominal part whose gain has fallen some 4 to
-6 dB. A part whose gain lies between its trip gain and the 11 dB row still
+corner, so the flag fails every nominal part whose gain has fallen some 5 to
+7 dB below its own corner's. A part whose gain lies between its trip gain and the 11 dB row still
 passes. A tester that wants the trip at the row raises the tone to the level
 in the last column.
 
@@ -314,7 +317,12 @@ with capacitance only. The coils are not drawn: the core's `in`, `src`,
 | `bias` | 110.4 x 66.69 | 0.0074 | `vbias vbuf vdet vdd vss` |
 | `buffer` | 23 x 17.8 | 0.0004 | `in out vb vdd vss` |
 
-The pictures are in `doc/layout/` (`make plots`). The kit's latch-up and
+![Amplifier core layout](layout/lna.png)
+
+The amplifier core `lna`, drawn from the built GDS by `make plots`; the bias
+and the buffer are in `doc/layout/` beside it.
+
+The kit's latch-up and
 wide-metal rules are also measured by the project's own script
 (`make rules`): the largest distance from N+ outside an NWell to a
 substrate tie is 10.00 um (20 um allowed).
@@ -363,7 +371,8 @@ the transistors' trip gain with the -25 dBm tone (schematic).
 - The sequencer's routed timing uses the flow's one RC extraction rule set,
   not separate worst and best RC.
 - The mismatch run on the extracted core is at tt; at ss_hot and ff_cold it
-  ran once outside CI (design review, R12).
+  ran once outside CI, with the drawn blocks from their schematics (design
+  review, R12).
 
 ## 12. Runs
 
@@ -378,7 +387,8 @@ Every figure above names the run that made it, from the list below.
 | Trip | `make tripgain`, `make tripgain TRIPAT=ss_cold`, `make tripspread` with `VIEW=--schematic` where marked | section 6.2 |
 | Coils | `make coil` | section 5 |
 | Test entry | `make entry` | sections 2 and 6.1 |
-| Mismatch | `make mismatch` | section 4 |
+| Mismatch | `make mismatch VIEW=--schematic` | section 4 |
 
 The whole signoff run took 104.6 CPU minutes; `bash .ci/run` on a clean
-clone took {CI} of wall time on 8 cores.
+clone with an empty HOME took 19 minutes 37 seconds of wall time on 8 cores and
+ended with exit 0, every configuration SIGNOFF PASS.
