@@ -199,7 +199,7 @@ echo "zout_im = $&zout_im"
     return deck("core, two tones", includes, body, control)
 
 
-def drive_lines(node, dc, impedance, amplitude, frequencies, delays=None):
+def drive_lines(node, dc, impedance, amplitudes, frequencies, delays=None):
     """Norton drive of a node from the core's output impedance, the first
     source carrying the AC excitation."""
     resistance, reactive = parallel_equivalent(impedance, TONE_HZ)
@@ -209,7 +209,6 @@ def drive_lines(node, dc, impedance, amplitude, frequencies, delays=None):
         lines.append(f"ldrive  {node:7} rest    {reactive:.9g}")
     else:
         lines.append(f"cdrive  {node:7} rest    {-reactive:.9g}")
-    amplitudes = amplitude if isinstance(amplitude, (list, tuple)) else [amplitude] * len(frequencies)
     delays = delays or [0.0] * len(frequencies)
     for index, (step, frequency, delay) in enumerate(zip(amplitudes, frequencies, delays)):
         current = step / abs(impedance)
@@ -223,7 +222,8 @@ def buffer_deck(includes, dc, impedance, node_amp):
     body = SUPPLY + f"""
 xbias   vbias   vbuf    vdet    vdd     0       bias
 xbuf    gate    rfout   vbuf    vdd     0       buffer
-{LOAD}""" + drive_lines("gate", dc, impedance, node_amp, [TONE_HZ, SECOND_HZ])
+{LOAD}""" + drive_lines("gate", dc, impedance, [node_amp, node_amp],
+                                                 [TONE_HZ, SECOND_HZ])
     control = f"""
 * gain referred to the buffer's own gate
 ac lin 1 {TONE_HZ:.9g} {TONE_HZ:.9g}

@@ -28,11 +28,11 @@ module lna_model (
     initial node = 0.0;
 
     always @(negedge tick) begin
-        noise_rms     = $sqrt((($pow(10.0, nf_db / 10.0)) - 1.0)
-                              * BOLTZMANN * T0_KELVIN * SOURCE_OHM * SAMPLE_HZ / 2.0);
         input_voltage = source;
-        if (noisy)
+        if (noisy) begin
+            noise_rms     = $sqrt(($pow(10.0, nf_db / 10.0) - 1.0) * SOURCE_NOISE);
             input_voltage = input_voltage + noise_rms * unit_normal();
+        end
         node = a1 * input_voltage + a3 * input_voltage ** 3;
     end
 

@@ -118,7 +118,6 @@ module model_bench;
         repeat (SETTLE_SAMPLES) @(posedge tick);
         take_record();
         $display("gain_db = %.6f", 20.0 * $log10(tone_amplitude(TONE_HZ) / source_amplitude(level_dbm)));
-        $display("node_gain_db = %.6f", 20.0 * $log10(dut.core.a1));
     endtask
 
     // intercept from the lower IM3 product, which a cubic makes as strong
@@ -138,7 +137,6 @@ module model_bench;
     task automatic run_noise();
         real sum = 0.0;
         real squares = 0.0;
-        real source_share;
         real gain;
         first.noisy = 1'b1;
         dut.core.noisy = 1'b1;
@@ -148,10 +146,9 @@ module model_bench;
             sum     += rfout;
             squares += rfout ** 2;
         end
-        source_share = BOLTZMANN * T0_KELVIN * SOURCE_OHM * SAMPLE_HZ / 2.0;
         gain = dut.core.a1 * dut.buffer.a1;
         $display("nf_db = %.6f", 10.0 * $log10((squares / noise_samples - (sum / noise_samples) ** 2)
-                                               / (gain ** 2 * source_share)));
+                                               / (gain ** 2 * SOURCE_NOISE)));
     endtask
 
     // one strobe after the detector has settled on the tone

@@ -19,7 +19,6 @@ module tone_source (
     integer seed       = 1;
 
     real    amplitude;
-    real    noise_rms;
     longint samples    = 0;
 
     `include "gaussian.svh"
@@ -30,19 +29,17 @@ module tone_source (
     // does. Counting keeps every tone on its DFT bin, where the tick's
     // rounding to the time precision would not.
     always @(posedge tick) begin
-        amplitude = $sqrt(2.0 * SOURCE_OHM * 1e-3 * $pow(10.0, level_dbm / 10.0));
-        noise_rms = $sqrt(BOLTZMANN * T0_KELVIN * SOURCE_OHM * SAMPLE_HZ / 2.0);
-
         if (!enable)
             samples = 0;
 
         source = 0.0;
         if (enable) begin
-            source  = amplitude * $sin(2.0 * PI * frequency * samples / SAMPLE_HZ);
-            samples = samples + 1;
+            amplitude = $sqrt(2.0 * SOURCE_OHM * 1e-3 * $pow(10.0, level_dbm / 10.0));
+            source    = amplitude * $sin(2.0 * PI * frequency * samples / SAMPLE_HZ);
+            samples   = samples + 1;
         end
         if (noisy)
-            source = source + noise_rms * unit_normal();
+            source = source + $sqrt(SOURCE_NOISE) * unit_normal();
     end
 
 endmodule
