@@ -20,6 +20,8 @@ vclk    clk_src 0       0
 rclk    clk_src clk     50
 vrst    rst_n   0       0
 vtest   test_en 0       0
+vauto   autozero 0      0
+vpower  en      0       {vdd}
 
 rmeter  ref     meter   100
 cmeter  meter   0       50p
@@ -36,7 +38,7 @@ vtone   tone_on 0       dc 0 sin(0 {tone_amp} 2.44e9 2u)
 vstop   source  tone_on dc 0 sin(0 {-tone_amp} 2.44e9 2.1u)
 rsrc    source  rfin    50
 
-xfe     rfin rfout clk rst_n test_en ref tone_req pass done vdd 0 gadtest_lna
+xfe     rfin rfout clk rst_n test_en autozero en ref tone_req pass done vdd 0 gadtest_lna
 * an 11.5 um square cap_cmim is 200 fF at the typical corner
 xcload  rfout   0       cap_cmim w=11.5u l=11.5u
 

@@ -16,7 +16,7 @@ Test mode entered from normal operation
 .param t_entry = 1u
 .param t_stop  = 40u
 
-xdut   rfin rfout clk rst_n test_en ref tone_req pass done vdd 0 gadtest_lna
+xdut   rfin rfout clk rst_n test_en autozero en ref tone_req pass done vdd 0 gadtest_lna
 
 vsup   supply  0       {vdd}
 lsup   supply  lead    1n
@@ -27,9 +27,16 @@ xcload rfout 0 cap_cmim w=11.5u l=11.5u
 vrf    rfin_open 0     0
 rrf    rfin_open rfin  50
 
-vclk   clk     0       0
-vrst   rst_n   0       0
-ven    test_en 0       pwl(0 0 {t_entry} 0 {t_entry + 1n} {vdd})
+vclk   clk_src  0  0
+rclk   clk_src  clk       50
+vrst   rst_src  0  0
+rrst   rst_src  rst_n     50
+vtest  test_src 0  pwl(0 0 {t_entry} 0 {t_entry + 1n} {vdd})
+rtest  test_src test_en   50
+vauto  auto_src 0  0
+rauto  auto_src autozero  50
+vpower en_src   0  {vdd}
+rpower en_src   en        50
 
 rch    ref     channel 100
 cch    channel 0       50p

@@ -31,7 +31,7 @@ Test mode with a -25 dBm tone started in a clock pause
 * Front end
 * -----------------------------------------------------------------------------
 
-xdut  rfin rfout clk rst_n test_en ref tone_req pass done vdd 0 gadtest_lna
+xdut  rfin rfout clk rst_n test_en autozero en ref tone_req pass done vdd 0 gadtest_lna
 
 * supply lead
 vsup   supply  0       {vdd}
@@ -61,8 +61,15 @@ vclk1  clk_burst1  0           pulse(0 {vdd} {t_clock} 1n 1n 24n {period} 6)
 vclk2  clk_open    clk_burst1  pulse(0 {vdd} {t_resume} 1n 1n 24n {period} 7)
 rclk   clk_open    clk         50
 
-vrst   rst_n    0  pwl(0 0 {t_release} 0 {t_release + 1n} {vdd})
-ven    test_en  0  {vdd}
+* Static pins and rst_n come through the tester's 50 ohm channels
+vrst   rst_src  0  pwl(0 0 {t_release} 0 {t_release + 1n} {vdd})
+rrst   rst_src  rst_n     50
+vtest  test_src 0  {vdd}
+rtest  test_src test_en   50
+vauto  auto_src 0  0
+rauto  auto_src autozero  50
+vpower en_src   0  {vdd}
+rpower en_src   en        50
 
 * -----------------------------------------------------------------------------
 * Tester channel on ref

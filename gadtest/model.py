@@ -263,13 +263,15 @@ vclk    clk_src 0       0
 rclk    clk_src clk     50
 vrst    rst_n   0       0
 vtest   test_en 0       0
+vauto   autozero 0      0
+vpower  en      0       {vdd}
 rmeter  ref     meter   100
 cmeter  meter   0       50p
 
 vtone   source  0       dc 0 sin(0 {2 * tone_amp:.9g} {TONE_HZ:.9g})
 rsrc    source  rfin    50
 
-xfe     rfin rfout clk rst_n test_en ref tone_req pass done vdd 0 gadtest_lna
+xfe     rfin rfout clk rst_n test_en autozero en ref tone_req pass done vdd 0 gadtest_lna
 {LOAD}"""
     control = """
 * Read from 8 ns on, the gain lies within 0.002 dB of that read from 15 to

@@ -6,7 +6,7 @@
 .param lg_henry = 5.4n
 .param ls_henry = 0.65n
 
-.subckt gadtest_lna rfin rfout clk rst_n test_en ref tone_req pass done vdd vss
+.subckt gadtest_lna rfin rfout clk rst_n test_en autozero en ref tone_req pass done vdd vss
 
 * coils, outside the drawn core
 xlg   rfin   gate   vss  coil  k={lg_henry/6.05n}
