@@ -272,18 +272,27 @@ def test_entry_without_test_en_rising_fails():
 # Test sequence
 # -----------------------------------------------------------------------------
 
-def sequence_record(tone_at=300e-9, tau=20e-9, rise=30e-3, passed=True, tone=True):
-    # four quiet strobes, a clock pause with the tone, four tone strobes
+STROBE_EDGES = (100e-9, 150e-9, 200e-9, 250e-9, 600e-9, 650e-9, 700e-9, 750e-9)
+TONE_STARTS  = (300e-9, 625e-9, 675e-9, 725e-9)
+
+
+def sequence_record(tone_at=300e-9, tau=20e-9, rise=30e-3, passed=True, tone=True,
+                    tone_steps=(0, 0, 0, 0), kicks=(4e-3,) * 8):
+    # four quiet strobes, a clock pause with the tone, four tone strobes; each
+    # tone strobe sees the rise plus its own step, which starts between strobes
     time = uneven_time(800e-9, step=20e-12)
     strobe = np.zeros_like(time)
-    for edge in (100e-9, 150e-9, 200e-9, 250e-9, 600e-9, 650e-9, 700e-9, 750e-9):
-        strobe[(time >= edge) & (time < edge + 10e-9)] = 1.2
     difference = np.full_like(time, -10e-3)
+    for edge, kick in zip(STROBE_EDGES, kicks):
+        high = (time >= edge) & (time < edge + 10e-9)
+        strobe[high] = 1.2
+        difference[high] += kick
     if tone:
         after = time > tone_at
         difference[after] += rise * (1 - np.exp(-(time[after] - tone_at) / tau))
-    # the strobe pulls det up 4 mV while it is high
-    difference = difference + np.where(strobe > 0.6, 4e-3, 0.0)
+        for start, step in zip(TONE_STARTS, tone_steps):
+            difference[time > start] += step - (0 if start == TONE_STARTS[0] else previous)
+            previous = step
     rep = np.full_like(time, 0.8)
     return {
         "time": time,
@@ -309,6 +318,22 @@ def test_sequence_rise_settling_and_flag():
     assert figures["kick_mv"] == pytest.approx(4.0, abs=0.01)
     assert figures["pass_flag"] == 1
     assert figures_of(sequence_record(tau=40e-9))["settle_ns"] == pytest.approx(119.8, abs=1.5)
+
+
+# the tone level droops or rises over the four tone strobes; the rise is
+# taken at the lowest of them, whichever strobe it falls on
+@pytest.mark.parametrize("steps", [(3e-3, 1e-3, -1e-3, -3e-3), (-3e-3, -1e-3, 1e-3, 3e-3),
+                                   (1e-3, -3e-3, 3e-3, -1e-3)])
+def test_sequence_rise_is_the_lowest_tone_strobe(steps):
+    figures = figures_of(sequence_record(tone_steps=steps))
+    assert figures["rise_mv"] == pytest.approx(27.0, abs=0.05)
+    assert figures["tone_min_mv"] == pytest.approx(17.0, abs=0.05)
+
+
+@pytest.mark.parametrize("kicks", [(1e-3, 2e-3, 3e-3, 1e-3, 2e-3, 6e-3, 3e-3, 1e-3),
+                                   (1e-3, 3e-3, 6e-3, 2e-3, 1e-3, 2e-3, 3e-3, 1e-3)])
+def test_sequence_kick_is_the_largest_strobe(kicks):
+    assert figures_of(sequence_record(kicks=kicks))["kick_mv"] == pytest.approx(6.0, abs=0.01)
 
 
 def test_sequence_flag_clear_and_no_tone():
