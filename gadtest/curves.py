@@ -68,7 +68,7 @@ def noise_figure(runs, output):
 
 def test_waveform(runs, output, corner="tt"):
     names = ["tone", "strobe", "det", "rep", "pass", "vdd"]
-    time, table = read_table(runs / "testmode" / corner / "testmode.txt", names)
+    time, table = read_table(runs / "testmode" / corner / "sequence.txt", names)
     figure, axis = plt.subplots(figsize=SIZE)
     micro = time * 1e6
     axis.plot(micro, table["det"] * 1e3, "k-", linewidth=0.8, label="det")

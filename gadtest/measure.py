@@ -232,8 +232,11 @@ def trip_figures(time, strobe, det, rep, q, vdd, read_after=24e-9):
             "kick_mv": largest_kick(time, difference, edges) * 1e3}
 
 
-def sequence_figures(time, tone, strobe, det, rep, pass_level, vdd):
-    """Detector rise, settling and flags of one test sequence."""
+def sequence_figures(time, tone, strobe, det, rep, pass_level, vdd, zeroed=False):
+    """Detector rise, settling and flags of one test sequence.
+
+    In the auto-zeroed sequence the strobes before the tone trim the detector,
+    so the rise is referred to the level just before the tone starts."""
     difference = det - rep
     edges = strobe_edges(time, strobe, vdd)
 
@@ -253,14 +256,20 @@ def sequence_figures(time, tone, strobe, det, rep, pass_level, vdd):
     if quiet:
         figures["quiet_mv"] = float(np.mean([before(edge) for edge in quiet])) * 1e3
         figures["first_mv"] = before(quiet[0]) * 1e3
+    if zeroed and math.isfinite(tone_at):
+        reference = before(tone_at)
+        figures["before_tone_mv"] = reference * 1e3
+    elif quiet:
+        reference = before(quiet[-1])
     if loud:
         if not quiet:
             raise MeasureError("no strobe before the tone to refer the rise to")
         levels = [before(edge) for edge in loud]
         figures["tone_min_mv"] = min(levels) * 1e3
-        figures["rise_mv"] = figures["tone_min_mv"] - figures["quiet_mv"]
+        base_mv = figures["before_tone_mv"] if zeroed else figures["quiet_mv"]
+        figures["rise_mv"] = figures["tone_min_mv"] - base_mv
         figures["settle_ns"] = settle_time(time, difference, tone_at, loud[0],
-                                           before(quiet[-1]), before(loud[0])) * 1e9
+                                           reference, before(loud[0])) * 1e9
     return figures
 
 
@@ -361,12 +370,13 @@ def run(bench, folder, file_name, tone_dbm):
         time, table = read_table(path, ["entry", "ref", "vdd"])
         return entry_figures(time, table["entry"], table["ref"], table["vdd"])
 
-    if bench in ("testmode", "testquiet"):
+    if bench in ("testmode", "testquiet", "autotone", "autoquiet"):
         names = ["tone", "strobe", "det", "rep", "pass", "vdd"]
         time, table = read_table(path, names)
         figures = sequence_figures(time, table["tone"], table["strobe"], table["det"],
-                                   table["rep"], table["pass"], table["vdd"])
-        if bench == "testmode" and "rise_mv" not in figures:
+                                   table["rep"], table["pass"], table["vdd"],
+                                   zeroed=bench.startswith("auto"))
+        if bench in ("testmode", "autotone") and "rise_mv" not in figures:
             raise MeasureError("no strobe after the tone started")
         return figures
 

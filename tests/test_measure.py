@@ -336,6 +336,30 @@ def test_sequence_kick_is_the_largest_strobe(kicks):
     assert figures_of(sequence_record(kicks=kicks))["kick_mv"] == pytest.approx(6.0, abs=0.01)
 
 
+def zeroing_record():
+    # the strobes before the tone trim the detector, so det - rep swings
+    # around the trip point and settles 10 mV under it before the tone
+    record = sequence_record()
+    time, difference = record["time"], record["det"] - record["rep"]
+    for (start, stop), level in zip(((75e-9, 125e-9), (125e-9, 175e-9), (175e-9, 225e-9),
+                                     (225e-9, 275e-9)), (6e-3, -4e-3, 2e-3, -1e-3)):
+        window = (time >= start) & (time < stop)
+        difference[window] += level + 10e-3
+    record["det"] = record["rep"] + difference
+    return record
+
+
+def test_zeroed_sequence_refers_the_rise_to_the_level_before_the_tone():
+    record = zeroing_record()
+    args = [record[key] for key in ("time", "tone", "strobe", "det", "rep", "pass", "vdd")]
+    zeroed = measure.sequence_figures(*args, zeroed=True)
+    assert zeroed["before_tone_mv"] == pytest.approx(-10.0, abs=0.01)
+    assert zeroed["rise_mv"] == pytest.approx(30.0, abs=0.05)
+    assert zeroed["settle_ns"] == pytest.approx(20 * math.log(20), abs=1.0)
+    # the default sequence refers it to the mean of the strobes before the tone
+    assert measure.sequence_figures(*args)["rise_mv"] == pytest.approx(19.25, abs=0.05)
+
+
 def test_sequence_flag_clear_and_no_tone():
     figures = figures_of(sequence_record(passed=False, tone=False))
     assert figures["pass_flag"] == 0
