@@ -252,9 +252,12 @@ the agreement from the signoff run of section 4 (extracted core).
 | ss_cold | 8.104 | 14.4 | 0.744 | -1.28 | 0.924 | 1.709 | 14.6 | 15.53 | 15.52 | 0.013 |
 | ff_cold | 9.725 | -65.2 | 0.798 | -0.15 | 0.765 | 1.656 | 10.1 | 17.78 | 17.75 | 0.023 |
 
-The model's own figures sit beside the transistors' as follows.
+The model's IIP3 sits beside the transistors' in the table below. The noise
+figure is the model's input, not a result: the core's `.noise` figure at the
+corner is given to the model, so that column equals the noise row by
+construction.
 
-| Corner | Model IIP3 (dBm) | IIP3 row, ext (dBm) | Model noise figure (dB) | Noise row, ext (dB) |
+| Corner | Model IIP3 (dBm) | IIP3 row, ext (dBm) | Noise figure given to the model (dB) | Noise row, ext (dB) |
 |---|---|---|---|---|
 | tt | -4.25 | -3.71 | 2.26 | 2.26 |
 | ss_hot | -6.06 | -5.61 | 3.02 | 3.02 |
