@@ -248,6 +248,48 @@ def test_topmetal2_inside_inductor_is_left_out(tmp_path):
     assert passed
 
 
+# Every rule on both sides of its width and its run threshold, typed here
+# apart from the script's table: (figure, rule, layer, width, run, space)
+THRESHOLDS = [
+    ("metal1_wide",         "M1.e",   METAL1,     0.30,  1.0, 0.22),
+    ("metal1_very_wide",    "M1.f",   METAL1,    10.00, 10.0, 0.60),
+    ("metal2_wide",         "M2.e",   METAL2,     0.39,  1.0, 0.24),
+    ("metal2_very_wide",    "M2.f",   METAL2,    10.00, 10.0, 0.60),
+    ("metal3_wide",         "M3.e",   METAL3,     0.39,  1.0, 0.24),
+    ("metal3_very_wide",    "M3.f",   METAL3,    10.00, 10.0, 0.60),
+    ("metal4_wide",         "M4.e",   METAL4,     0.39,  1.0, 0.24),
+    ("metal4_very_wide",    "M4.f",   METAL4,    10.00, 10.0, 0.60),
+    ("metal5_wide",         "M5.e",   METAL5,     0.39,  1.0, 0.24),
+    ("metal5_very_wide",    "M5.f",   METAL5,    10.00, 10.0, 0.60),
+    ("topmetal2_wide",      "TM2.bR", TOPMETAL2,  5.00, 50.0, 5.00),
+]
+
+
+def threshold_case(layer, width, run, space, line_width, neighbour_run):
+    """A line and a narrow neighbour 0.01 um closer than the rule's space,
+    facing it over neighbour_run, centred along a longer line."""
+    length = neighbour_run + 4.0
+    neighbour_width = 2.0 if layer == TOPMETAL2 else 0.3
+    left = line_width + space - 0.01
+    return {layer: [(0, 0, line_width, length),
+                    (left, 2.0, left + neighbour_width, 2.0 + neighbour_run)]}
+
+
+@pytest.mark.parametrize("figure, rule, layer, width, run, space", THRESHOLDS)
+@pytest.mark.parametrize("side", ["width_above", "width_below", "run_above", "run_below"])
+def test_rule_on_both_sides_of_its_thresholds(tmp_path, figure, rule, layer, width, run,
+                                              space, side):
+    line_width = width + (0.02 if side != "width_below" else -0.02)
+    neighbour_run = run + (0.1 if side != "run_below" else -0.1)
+    figures, verdicts, passed = wide(tmp_path, threshold_case(layer, width, run, space,
+                                                              line_width, neighbour_run))
+    measured = side in ("width_above", "run_above")
+    assert verdicts[rule] == ("MISSED" if measured else "met")
+    assert passed is not measured
+    if measured:
+        assert float(figures[f"{figure}_space_um"]) == pytest.approx(space - 0.01, abs=1e-6)
+
+
 # -----------------------------------------------------------------------------
 # Command line and bad input
 # -----------------------------------------------------------------------------
