@@ -5,39 +5,67 @@
 `timescale 1ns / 1ps
 
 module sequencer (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic test_en,
-    input  logic decision,
-    output logic strobe,
-    output logic tone_req,
-    output logic pass,
-    output logic done
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       test_en,
+    input  logic       en,
+    input  logic       autozero,
+    input  logic       decision,
+    output logic       strobe,
+    output logic       tone_req,
+    output logic       pass,
+    output logic       done,
+    output logic [5:0] code
 );
 
     // -------------------------------------------------------------------------
-    // Falling clock edges after the release of rst_n
+    // Falling clock edges after the release
     // -------------------------------------------------------------------------
 
-    localparam logic [3:0] QUIET_FIRST = 4'd3;
-    localparam logic [3:0] QUIET_LAST  = 4'd6;
-    localparam logic [3:0] TONE_FIRST  = 4'd9;
-    localparam logic [3:0] TONE_LAST   = 4'd12;
-    localparam logic [3:0] DONE_EDGE   = 4'd13;
+    // default sequence
+    localparam logic [4:0] QUIET_FIRST = 5'd3;
+    localparam logic [4:0] QUIET_LAST  = 5'd6;
+    localparam logic [4:0] TONE_FIRST  = 5'd9;
+    localparam logic [4:0] TONE_LAST   = 5'd12;
+    localparam logic [4:0] DONE_EDGE   = 5'd13;
+
+    // auto-zeroed sequence, one zeroing decision every second edge
+    localparam logic [4:0] ZERO_FIRST     = 5'd2;
+    localparam logic [4:0] ZERO_LAST      = 5'd12;
+    localparam logic [4:0] AZ_TONE_FIRST  = 5'd15;
+    localparam logic [4:0] AZ_TONE_LAST   = 5'd18;
+    localparam logic [4:0] AZ_DONE_EDGE   = 5'd19;
+
+    localparam logic [5:0] MID_SCALE   = 6'b100000;
 
     logic       reset_n;
-    logic [3:0] edge_count;
-    logic [3:0] next_count;
+    logic [4:0] edge_count;
+    logic [4:0] next_count;
+    logic       zeroing;
+    logic       zeroing_now;
     logic       next_strobe;
     logic       strobe_en;
     logic       failed;
+    logic [5:0] trial;
+    logic       gated_clock;
 
-    // test_en low holds the sequencer in reset
-    assign reset_n = rst_n & test_en;
+    // rst_n, test_en or en low holds the sequencer in reset
+    assign reset_n = rst_n & test_en & en;
 
-    assign next_count  = edge_count + 4'd1;
-    assign next_strobe = (next_count >= QUIET_FIRST - 4'd1 && next_count < QUIET_LAST)
-                      || (next_count >= TONE_FIRST - 4'd1 && next_count < TONE_LAST);
+    // autozero is taken at the first falling edge after the release and held
+    // in zeroing from then on
+    assign zeroing_now = (edge_count == 5'd0) ? autozero : zeroing;
+
+    assign next_count = edge_count + 5'd1;
+
+    always_comb begin
+        if (zeroing_now)
+            next_strobe = (next_count >= ZERO_FIRST - 5'd1 && next_count < ZERO_LAST && next_count[0])
+                       || (next_count >= AZ_TONE_FIRST - 5'd1 && next_count < AZ_TONE_LAST);
+        else
+            next_strobe = (next_count >= QUIET_FIRST - 5'd1 && next_count < QUIET_LAST)
+                       || (next_count >= TONE_FIRST - 5'd1 && next_count < TONE_LAST);
+    end
 
     // -------------------------------------------------------------------------
     // Sequence
@@ -47,29 +75,43 @@ module sequencer (
     // ends each strobe. The comparator has then evaluated for a half cycle.
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            edge_count <= 4'd0;
+            edge_count <= 5'd0;
+            zeroing    <= 1'b0;
             strobe_en  <= 1'b0;
             failed     <= 1'b0;
+            trial      <= MID_SCALE;
+            code       <= MID_SCALE;
             tone_req   <= 1'b0;
             pass       <= 1'b0;
             done       <= 1'b0;
         end else if (!done) begin
             edge_count <= next_count;
+            zeroing    <= zeroing_now;
             strobe_en  <= next_strobe;
 
-            // An unresolved (x) decision takes the else branch, so it counts as a 0
+            // An unresolved (x) decision takes the else branch, so it counts
+            // as a 0 and clears the trial bit
             if (strobe_en) begin
-                if (decision)
-                    failed <= failed | ~tone_req;
-                else
-                    failed <= failed | tone_req;
+                if (tone_req) begin
+                    if (!decision)
+                        failed <= 1'b1;
+                end else if (zeroing) begin
+                    if (decision)
+                        code <= code | (trial >> 1);
+                    else
+                        code <= (code & ~trial) | (trial >> 1);
+                    trial <= trial >> 1;
+                end else if (decision) begin
+                    failed <= 1'b1;
+                end
             end
 
-            if (next_count == QUIET_LAST)
+            if (next_count == (zeroing_now ? ZERO_LAST : QUIET_LAST))
                 tone_req <= 1'b1;
 
-            if (next_count == DONE_EDGE) begin
-                pass <= ~failed;
+            // A code at either end means an offset beyond the trim's range
+            if (next_count == (zeroing_now ? AZ_DONE_EDGE : DONE_EDGE)) begin
+                pass <= ~failed & ~(zeroing && (code == 6'd0 || code == 6'd63));
                 done <= 1'b1;
             end
         end
@@ -82,9 +124,18 @@ module sequencer (
     // The kit's latch clock gate holds the enable while clk is high, so the
     // strobe cannot glitch even if synthesis or placement skews strobe_en
     sg13g2_lgcp_1 strobe_gate (
-        .GCLK (strobe),
+        .GCLK (gated_clock),
         .CLK  (clk),
         .GATE (strobe_en)
+    );
+
+    // The gate's latch powers up unknown and loads only while clk is low, so
+    // reset masks its output. A strobe running when reset falls is cut short,
+    // which the comparator takes as an early precharge.
+    sg13g2_and2_1 strobe_mask (
+        .X (strobe),
+        .A (gated_clock),
+        .B (reset_n)
     );
 
 endmodule

@@ -2,22 +2,47 @@
 * sequencer.spice       test sequencer in Icarus through d_cosim
 * =============================================================================
 
-.subckt sequencer_cosim clk rst_n test_en decision strobe tone_req pass done vdd vss
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.subckt sequencer_cosim clk rst_n test_en en autozero decision strobe tone_req pass done
++                       code0 code1 code2 code3 code4 code5 vdd vss
 
 * inputs, switching at half of the supply pins
 bhalf  half  0  v = 0.5*(v(vdd) + v(vss))
-ain    [%vd(clk half) %vd(rst_n half) %vd(test_en half) %vd(decision half)]
-+      [clk_d rst_n_d test_en_d decision_d] seq_in
+ain    [%vd(clk half) %vd(rst_n half) %vd(test_en half) %vd(en half) %vd(autozero half)
++       %vd(decision half)]
++      [clk_d rst_n_d test_en_d en_d autozero_d decision_d] seq_in
 
 * logic
-aseq   [clk_d rst_n_d test_en_d decision_d] [strobe_d tone_req_d pass_d done_d] seq_rtl
+* d_cosim maps the code vector MSB first
+aseq   [clk_d rst_n_d test_en_d en_d autozero_d decision_d]
++      [strobe_d tone_req_d pass_d done_d code5_d code4_d code3_d code2_d code1_d code0_d] seq_rtl
 
-* outputs, swinging between the supply pins
-aout   [strobe_d tone_req_d pass_d done_d] [strobe_u tone_req_u pass_u done_u] seq_out
-bstb   strobe    vss  v = v(strobe_u)*v(vdd, vss)
-btone  tone_req  vss  v = v(tone_req_u)*v(vdd, vss)
-bpass  pass      vss  v = v(pass_u)*v(vdd, vss)
-bdone  done      vss  v = v(done_u)*v(vdd, vss)
+* logic levels between the supply pins, into the kit cells only
+aout   [strobe_d tone_req_d pass_d done_d code5_d code4_d code3_d code2_d code1_d code0_d]
++      [strobe_u tone_req_u pass_u done_u code5_u code4_u code3_u code2_u code1_u code0_u] seq_out
+bstb   strobe_l    vss  v = v(strobe_u)*v(vdd, vss)
+btone  tone_req_l  vss  v = v(tone_req_u)*v(vdd, vss)
+bpass  pass_l      vss  v = v(pass_u)*v(vdd, vss)
+bdone  done_l      vss  v = v(done_u)*v(vdd, vss)
+bcode0 code0_l     vss  v = v(code0_u)*v(vdd, vss)
+bcode1 code1_l     vss  v = v(code1_u)*v(vdd, vss)
+bcode2 code2_l     vss  v = v(code2_u)*v(vdd, vss)
+bcode3 code3_l     vss  v = v(code3_u)*v(vdd, vss)
+bcode4 code4_l     vss  v = v(code4_u)*v(vdd, vss)
+bcode5 code5_l     vss  v = v(code5_u)*v(vdd, vss)
+
+* comparator clock, pins and trim code through the kit's cells
+xstb   strobe    strobe_l    vdd  vss  sg13g2_buf_2
+xtone  tone_req  tone_req_l  vdd  vss  sg13g2_buf_4
+xpass  pass      pass_l      vdd  vss  sg13g2_buf_4
+xdone  done      done_l      vdd  vss  sg13g2_buf_4
+xcode0 code0     code0_l     vdd  vss  sg13g2_buf_1
+xcode1 code1     code1_l     vdd  vss  sg13g2_buf_1
+xcode2 code2     code2_l     vdd  vss  sg13g2_buf_1
+xcode3 code3     code3_l     vdd  vss  sg13g2_buf_1
+xcode4 code4     code4_l     vdd  vss  sg13g2_buf_1
+xcode5 code5     code5_l     vdd  vss  sg13g2_buf_1
 
 * Icarus runs a compiled design once in an ngspice process, so a deck that
 * holds this instance must run a single analysis (op, ac, noise, sp or tran).
