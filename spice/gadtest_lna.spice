@@ -21,6 +21,7 @@ xbuf  out    rfout  vbuf   vdd    vss    buffer
 * test path
 xdet  out    det    rep    ref    vdet   test_en  vdd  vss  detector
 xcmp  det    rep    strobe decision      vdd      vss  comparator
-xseq  clk    rst_n  test_en  decision  strobe  tone_req  pass  done  vdd  vss  sequencer_cosim
+xseq  clk    rst_n  test_en  en  autozero  decision  strobe  tone_req  pass  done
++     code0  code1  code2  code3  code4  code5  vdd  vss  sequencer_cosim
 
 .ends gadtest_lna
