@@ -2,7 +2,7 @@
 # snapshot.py           PNG of a built layout for the docs
 # =============================================================================
 # usage: snapshot.py CELL.gds OUT.png [WIDTH]
-# Draws every layer in the kit's colours, with the fill and implant layers
+# Draws every layer in the kit's colours, Activ among them, with the fill and implant layers
 # hidden so that the devices and wiring stay readable.
 
 import os
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-HIDDEN = {(14, 0), (7, 0), (31, 0), (111, 0), (28, 0), (1, 0), (189, 0), (63, 0)}
+HIDDEN = {(14, 0), (7, 0), (31, 0), (111, 0), (28, 0), (189, 0), (63, 0)}
 
 
 def snapshot(gds, png, width=800):
