@@ -86,7 +86,7 @@ proc gate_feed {device_y} {
     return $y
 }
 
-proc tie {x1 y1 x2 y2} {
+proc generated_tie {x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     sg13g2::subconn_draw
 }
@@ -107,9 +107,9 @@ place_nmos follower 24 $device_x $follower_y
 # Substrate ties
 # -----------------------------------------------------------------------------
 
-tie $tie_west $tie_bottom [expr {$tie_east + $tie_width}] 0.86
-tie $tie_west $tie_bottom [expr {$tie_west + $tie_width}] $tie_top
-tie $tie_east $tie_bottom [expr {$tie_east + $tie_width}] $tie_top
+generated_tie $tie_west $tie_bottom [expr {$tie_east + $tie_width}] 0.86
+generated_tie $tie_west $tie_bottom [expr {$tie_west + $tie_width}] $tie_top
+generated_tie $tie_east $tie_bottom [expr {$tie_east + $tie_width}] $tie_top
 
 # -----------------------------------------------------------------------------
 # Supply and output buses

@@ -43,7 +43,7 @@ proc rotated {name generator x y args} {
 
 # cuts from metal level bottom up to level top over one rectangle; the metals
 # are grown around the cuts so that every enclosure and minimum area rule holds
-proc stack {bottom top x1 y1 x2 y2} {
+proc cut_stack {bottom top x1 y1 x2 y2} {
     for {set level $bottom} {$level < $top} {incr level} {
         set upper [expr {$level + 1}]
         if {$level < 5} {
@@ -69,8 +69,8 @@ proc pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
-# substrate tie along one rectangle of contacts
-proc tie {x1 y1 x2 y2} {
+# substrate tie painted along one rectangle of contacts
+proc painted_tie {x1 y1 x2 y2} {
     rect psd [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
     rect m1 [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
     rect psc $x1 $y1 $x2 $y2
@@ -165,7 +165,7 @@ set r4_y [expr {($decap_y0 + $decap_top) / 2.0}]
 rotated r4 rppd [expr {$r4_x - 0.86}] [expr {$r4_y - 35.2}] w 70 l 0.5 bar 0 guard 0
 foreach side {-1 1} {
     set head [expr {$r4_x + $side * 0.53}]
-    stack 2 5 [expr {$head - 0.1}] [expr {$r4_y - 34.5}] [expr {$head + 0.1}] [expr {$r4_y + 34.5}]
+    cut_stack 2 5 [expr {$head - 0.1}] [expr {$r4_y - 34.5}] [expr {$head + 0.1}] [expr {$r4_y + 34.5}]
 }
 rect m5 [expr {$decap_x0 + $group_w - 0.2}] [expr {$r4_y - 34.5}] \
     [expr {$r4_x - 0.37}] [expr {$r4_y + 34.5}]
@@ -196,14 +196,14 @@ set c1_top   [expr {$block_y0 + 3 * $block_step}]
 # in: top plates up to the pin on the top edge
 set in_x [expr {$decap_x0 + 1.5 * $block_step - 0.3}]
 rect m6 [expr {$in_x - 5.0}] [expr {$c1_top - 1.4}] [expr {$in_x + 5.0}] [expr {$top - 1.5}]
-stack 6 7 [expr {$in_x - 4.5}] [expr {$top - 4.7}] [expr {$in_x + 4.5}] [expr {$top - 1.5}]
+cut_stack 6 7 [expr {$in_x - 4.5}] [expr {$top - 4.7}] [expr {$in_x + 4.5}] [expr {$top - 1.5}]
 pin in m7 [expr {$in_x - 5.0}] [expr {$top - 5.0}] [expr {$in_x + 5.0}] $top
 
 # R1 lies under the vdd rail; its far head carries g1 up to the C1 bottom plates
 rotated r1 rppd $decap_x0 [expr {$rail_y1 + 1.48}] w 0.5 l 38 bar 0 guard 0
 set r1_y  [expr {$rail_y1 + 1.93}]
 set r1_g1 [expr {$decap_x0 + 0.37 + 38.48}]
-stack 2 5 [expr {$r1_g1 - 0.1}] [expr {$r1_y - 0.1}] [expr {$r1_g1 + 0.1}] [expr {$r1_y + 0.1}]
+cut_stack 2 5 [expr {$r1_g1 - 0.1}] [expr {$r1_y - 0.1}] [expr {$r1_g1 + 0.1}] [expr {$r1_y + 0.1}]
 rect m5 [expr {$r1_g1 - 0.85}] [expr {$r1_y - 0.2}] [expr {$r1_g1 + 0.85}] [expr {$block_y0 + 1.0}]
 pin vbias m2 0.0 [expr {$r1_y - 0.3}] [expr {$decap_x0 + 0.55}] [expr {$r1_y + 0.3}]
 
@@ -223,8 +223,8 @@ foreach {y1 y2} [list [expr {$yc - 2.9}] [expr {$yc - 2.14}] [expr {$yc + 2.14}]
 }
 rect m1 [expr {$xa - 1.2}] [expr {$yc - 2.9}] [expr {$xa - 0.25}] [expr {$yc + 2.9}]
 rect m1 [expr {$m2_end + 0.25}] [expr {$yc - 2.9}] [expr {$m2_end + 1.2}] [expr {$yc + 2.9}]
-stack 1 3 [expr {$xa - 1.1}] [expr {$yc - 1.0}] [expr {$xa - 0.35}] [expr {$yc + 1.0}]
-stack 1 3 [expr {$m2_end + 0.35}] [expr {$yc - 1.0}] [expr {$m2_end + 1.1}] [expr {$yc + 1.0}]
+cut_stack 1 3 [expr {$xa - 1.1}] [expr {$yc - 1.0}] [expr {$xa - 0.35}] [expr {$yc + 1.0}]
+cut_stack 1 3 [expr {$m2_end + 0.35}] [expr {$yc - 1.0}] [expr {$m2_end + 1.1}] [expr {$yc + 1.0}]
 
 # M1 sources and M2 drains go up, the shared d1 goes down
 comb $xa $m1_fingers 1
@@ -247,20 +247,20 @@ set ring_y1  [expr {$yc - 10.0}]
 set ring_y2  [expr {$yc + 10.0}]
 set ring_mid [expr {($m1_end + $xb) / 2.0}]
 foreach y [list $ring_y1 $ring_y2] {
-    tie [expr {$ring_x1 - 0.18}] [expr {$y - 0.18}] [expr {$ring_x2 + 0.18}] [expr {$y + 0.18}]
+    painted_tie [expr {$ring_x1 - 0.18}] [expr {$y - 0.18}] [expr {$ring_x2 + 0.18}] [expr {$y + 0.18}]
 }
 foreach x [list $ring_x1 $ring_mid $ring_x2] {
-    tie [expr {$x - 0.18}] [expr {$ring_y1 + 0.5}] [expr {$x + 0.18}] [expr {$ring_y2 - 0.5}]
+    painted_tie [expr {$x - 0.18}] [expr {$ring_y1 + 0.5}] [expr {$x + 0.18}] [expr {$ring_y2 - 0.5}]
 }
 
 # ring down to the vss plates of the decoupling
 rect m1 [expr {$xa + 1.0}] [expr {$ring_y1 - 1.0}] [expr {$xa + 9.0}] [expr {$ring_y1 + 1.0}]
-stack 1 5 [expr {$xa + 1.1}] [expr {$ring_y1 - 0.9}] [expr {$xa + 8.9}] [expr {$ring_y1 + 0.9}]
+cut_stack 1 5 [expr {$xa + 1.1}] [expr {$ring_y1 - 0.9}] [expr {$xa + 8.9}] [expr {$ring_y1 + 0.9}]
 rect m5 [expr {$xa + 1.0}] [expr {$decap_top - 1.0}] [expr {$xa + 9.0}] [expr {$ring_y1 + 0.9}]
 
 # vss pin beside src
 rect m1 [expr {$xa + 31.0}] [expr {$ring_y2 - 1.0}] [expr {$xa + 41.0}] [expr {$ring_y2 + 1.5}]
-stack 1 7 [expr {$xa + 31.1}] [expr {$ring_y2 - 0.9}] [expr {$xa + 40.9}] [expr {$ring_y2 + 1.4}]
+cut_stack 1 7 [expr {$xa + 31.1}] [expr {$ring_y2 - 0.9}] [expr {$xa + 40.9}] [expr {$ring_y2 + 1.4}]
 rect m7 [expr {$xa + 31.0}] [expr {$ring_y2 - 1.0}] [expr {$xa + 41.0}] $top
 pin vss m7 [expr {$xa + 31.0}] [expr {$top - 4.0}] [expr {$xa + 41.0}] $top
 
@@ -269,7 +269,7 @@ pin vss m7 [expr {$xa + 31.0}] [expr {$top - 4.0}] [expr {$xa + 41.0}] $top
 # -----------------------------------------------------------------------------
 
 rect m5 [expr {$c1_right - 0.8}] [expr {$yc - 1.0}] [expr {$xa - 4.0}] [expr {$yc + 1.0}]
-stack 3 5 [expr {$xa - 5.8}] [expr {$yc - 0.9}] [expr {$xa - 4.1}] [expr {$yc + 0.9}]
+cut_stack 3 5 [expr {$xa - 5.8}] [expr {$yc - 0.9}] [expr {$xa - 4.1}] [expr {$yc + 0.9}]
 rect m3 [expr {$xa - 5.9}] [expr {$yc - 1.0}] [expr {$xa - 0.3}] [expr {$yc + 1.0}]
 
 
@@ -277,8 +277,8 @@ rect m3 [expr {$xa - 5.9}] [expr {$yc - 1.0}] [expr {$xa - 0.3}] [expr {$yc + 1.
 # src: bus up to the pin
 # -----------------------------------------------------------------------------
 
-stack 4 5 [expr {$xa + 0.5}] [expr {$yc + 3.5}] [expr {$xa + 13.0}] [expr {$yc + 7.3}]
-stack 4 7 [expr {$xa + 13.0}] [expr {$yc + 3.5}] [expr {$xa + 27.0}] [expr {$yc + 7.3}]
+cut_stack 4 5 [expr {$xa + 0.5}] [expr {$yc + 3.5}] [expr {$xa + 13.0}] [expr {$yc + 7.3}]
+cut_stack 4 7 [expr {$xa + 13.0}] [expr {$yc + 3.5}] [expr {$xa + 27.0}] [expr {$yc + 7.3}]
 rect m7 [expr {$xa + 13.0}] [expr {$yc + 3.5}] [expr {$xa + 27.0}] $top
 pin src m7 [expr {$xa + 13.0}] [expr {$top - 5.0}] [expr {$xa + 27.0}] $top
 
@@ -287,7 +287,7 @@ pin src m7 [expr {$xa + 13.0}] [expr {$top - 5.0}] [expr {$xa + 27.0}] $top
 # -----------------------------------------------------------------------------
 
 set out_x [expr {$xb + 11.2}]
-stack 4 7 $out_x [expr {$yc + 3.5}] [expr {$out_x + 14.0}] [expr {$yc + 7.3}]
+cut_stack 4 7 $out_x [expr {$yc + 3.5}] [expr {$out_x + 14.0}] [expr {$yc + 7.3}]
 rect m7 $out_x [expr {$yc + 3.5}] [expr {$out_x + 14.0}] $top
 pin out m7 $out_x [expr {$top - 5.0}] [expr {$out_x + 14.0}] $top
 
@@ -297,20 +297,20 @@ rect m6 [expr {$out_x + 14.0}] [expr {$yc + 3.5}] [expr {$c4_x + 1.0}] [expr {$y
 
 # C4 bottom plate to the ring
 rect m1 [expr {$ring_x2 - 0.5}] [expr {$yc + 2.5}] [expr {$ring_x2 + 0.9}] [expr {$yc + 8.5}]
-stack 1 5 [expr {$ring_x2 - 0.4}] [expr {$yc + 2.6}] [expr {$ring_x2 + 0.8}] [expr {$yc + 8.4}]
+cut_stack 1 5 [expr {$ring_x2 - 0.4}] [expr {$yc + 2.6}] [expr {$ring_x2 + 0.8}] [expr {$yc + 8.4}]
 rect m5 [expr {$ring_x2 - 0.4}] [expr {$yc + 2.6}] [expr {$c4_x + 0.5}] [expr {$yc + 8.4}]
 
 set r3_x   [expr {$c4_x + 15.2 + 3.3}]
 set r3_out [expr {$r3_x + 0.37}]
 set r3_vdd [expr {$r3_x + 2.85}]
 rotated r3 rppd $r3_x [expr {$yc - 0.7}] w 4 l 2.0 bar 0 guard 0
-stack 2 5 [expr {$r3_out - 0.1}] [expr {$yc - 0.3}] [expr {$r3_out + 0.1}] [expr {$yc + 3.3}]
+cut_stack 2 5 [expr {$r3_out - 0.1}] [expr {$yc - 0.3}] [expr {$r3_out + 0.1}] [expr {$yc + 3.3}]
 rect m5 [expr {$r3_out - 2.47}] [expr {$yc - 0.3}] [expr {$r3_out + 0.1}] [expr {$yc + 3.3}]
-stack 5 6 [expr {$r3_out - 2.37}] [expr {$yc - 0.2}] [expr {$r3_out - 0.97}] [expr {$yc + 3.2}]
+cut_stack 5 6 [expr {$r3_out - 2.37}] [expr {$yc - 0.2}] [expr {$r3_out - 0.97}] [expr {$yc + 3.2}]
 rect m6 [expr {$c4_x + 9.0}] [expr {$yc - 0.52}] [expr {$r3_out - 0.65}] [expr {$yc + 3.52}]
-stack 2 5 [expr {$r3_vdd - 0.1}] [expr {$yc - 0.3}] [expr {$r3_vdd + 0.1}] [expr {$yc + 3.3}]
+cut_stack 2 5 [expr {$r3_vdd - 0.1}] [expr {$yc - 0.3}] [expr {$r3_vdd + 0.1}] [expr {$yc + 3.3}]
 rect m5 [expr {$r3_vdd - 0.1}] [expr {$yc - 0.5}] [expr {$r3_vdd + 5.5}] [expr {$yc + 3.5}]
-stack 5 7 [expr {$r3_vdd + 3.0}] [expr {$yc - 0.5}] [expr {$r3_vdd + 5.5}] [expr {$yc + 3.5}]
+cut_stack 5 7 [expr {$r3_vdd + 3.0}] [expr {$yc - 0.5}] [expr {$r3_vdd + 5.5}] [expr {$yc + 3.5}]
 
 # -----------------------------------------------------------------------------
 # vdd: strap from the pin down to the rail
@@ -318,7 +318,7 @@ stack 5 7 [expr {$r3_vdd + 3.0}] [expr {$yc - 0.5}] [expr {$r3_vdd + 5.5}] [expr
 
 set vdd_x [expr {$r3_vdd + 3.0}]
 rect m7 $vdd_x $rail_y1 [expr {$vdd_x + 12.0}] $top
-stack 6 7 [expr {$vdd_x + 0.3}] [expr {$rail_y1 + 0.3}] [expr {$vdd_x + 11.7}] [expr {$rail_y2 - 0.3}]
+cut_stack 6 7 [expr {$vdd_x + 0.3}] [expr {$rail_y1 + 0.3}] [expr {$vdd_x + 11.7}] [expr {$rail_y2 - 0.3}]
 pin vdd m7 $vdd_x [expr {$top - 5.0}] [expr {$vdd_x + 12.0}] $top
 
 # -----------------------------------------------------------------------------
@@ -337,7 +337,7 @@ join_columns $c3_x $c3_y $c3 2 2
 
 # C3 bottom plates to the ring
 rect m1 [expr {$c3_x + 5.0}] [expr {$ring_y1 - 1.0}] [expr {$c3_x + 15.0}] [expr {$ring_y1 + 1.0}]
-stack 1 5 [expr {$c3_x + 5.1}] [expr {$ring_y1 - 0.9}] [expr {$c3_x + 14.9}] [expr {$ring_y1 + 0.9}]
+cut_stack 1 5 [expr {$c3_x + 5.1}] [expr {$ring_y1 - 0.9}] [expr {$c3_x + 14.9}] [expr {$ring_y1 + 0.9}]
 rect m5 [expr {$c3_x + 5.0}] [expr {$c3_top - 1.0}] [expr {$c3_x + 15.0}] [expr {$ring_y1 + 0.9}]
 
 # gate rail, down beside the ring, over to C3 and R2
@@ -345,18 +345,18 @@ rect m3 [expr {$m2_end + 0.3}] [expr {$yc - 1.0}] [expr {$ring_x2 + 2.2}] [expr 
 rect m3 [expr {$ring_x2 + 0.7}] [expr {$g2_y - 1.0}] [expr {$ring_x2 + 2.2}] [expr {$yc + 1.0}]
 rect m3 [expr {$g2_x - 2.0}] [expr {$g2_y - 1.0}] [expr {$vdd_x + 6.5}] [expr {$g2_y + 1.0}]
 rect m6 [expr {$g2_x - 2.0}] [expr {$c3_top - 1.05}] [expr {$g2_x + 2.0}] [expr {$g2_y + 1.2}]
-stack 3 6 [expr {$g2_x - 1.5}] [expr {$g2_y - 0.9}] [expr {$g2_x + 1.5}] [expr {$g2_y + 0.9}]
+cut_stack 3 6 [expr {$g2_x - 1.5}] [expr {$g2_y - 0.9}] [expr {$g2_x + 1.5}] [expr {$g2_y + 0.9}]
 
 set r2_x   [expr {$vdd_x + 6.0}]
 set r2_top [expr {$g2_y - 1.6}]
 set r2_g2  [expr {$r2_top - 0.37}]
 set r2_vdd [expr {$r2_top - 10.25}]
 device r2 rppd [expr {$r2_x - 0.45}] [expr {$r2_top - 10.62}] w 0.5 l 9.4 bar 0 guard 0
-stack 2 3 [expr {$r2_x - 0.1}] [expr {$r2_g2 - 0.1}] [expr {$r2_x + 0.1}] [expr {$r2_g2 + 0.1}]
+cut_stack 2 3 [expr {$r2_x - 0.1}] [expr {$r2_g2 - 0.1}] [expr {$r2_x + 0.1}] [expr {$r2_g2 + 0.1}]
 rect m3 [expr {$r2_x - 0.16}] [expr {$r2_g2 - 0.16}] [expr {$r2_x + 0.5}] $g2_y
-stack 2 5 [expr {$r2_x - 0.1}] [expr {$r2_vdd - 0.1}] [expr {$r2_x + 0.1}] [expr {$r2_vdd + 0.1}]
+cut_stack 2 5 [expr {$r2_x - 0.1}] [expr {$r2_vdd - 0.1}] [expr {$r2_x + 0.1}] [expr {$r2_vdd + 0.1}]
 rect m5 [expr {$r2_x - 1.05}] [expr {$r2_vdd - 2.6}] [expr {$r2_x + 1.05}] [expr {$r2_vdd + 0.16}]
-stack 5 7 [expr {$r2_x - 1.05}] [expr {$r2_vdd - 2.6}] [expr {$r2_x + 1.05}] [expr {$r2_vdd - 0.6}]
+cut_stack 5 7 [expr {$r2_x - 1.05}] [expr {$r2_vdd - 2.6}] [expr {$r2_x + 1.05}] [expr {$r2_vdd - 0.6}]
 
 gds write lna.gds
 quit -noprompt
