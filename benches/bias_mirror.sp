@@ -11,7 +11,9 @@ vsup    supply  0       pwl(0 0 1u {vdd})
 llead   supply  lead    1n
 rlead   lead    vdd     0.5
 
-xdut    vbias vbuf vdet vdd 0 bias
+* en follows the supply through a 50 ohm pin, as a tied-high input
+ren     vdd     en      50
+xdut    vbias vbuf vdet en vdd 0 bias
 
 * -----------------------------------------------------------------------------
 * Copy of M9, one finger of the amplifier input device

@@ -12,8 +12,9 @@ T {MOS junction areas are left unset, so the PDK subcircuit estimates them from 
 C {iopin.sym} -360 -580 0 0 {name=p1 lab=vbias}
 C {iopin.sym} -360 -550 0 0 {name=p2 lab=vbuf}
 C {iopin.sym} -360 -520 0 0 {name=p3 lab=vdet}
-C {iopin.sym} -360 -490 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -360 -460 0 0 {name=p5 lab=vss}
+C {iopin.sym} -360 -490 0 0 {name=p4 lab=en}
+C {iopin.sym} -360 -460 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -360 -430 0 0 {name=p6 lab=vss}
 
 T {Constant-gm loop} -400 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1
@@ -90,7 +91,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 90 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 120 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 120 0 0 {name=l20 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 150 0 1 {name=l21 sig_type=std_logic lab=st}
 C {lab_pin.sym} 20 120 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M6
@@ -118,7 +119,8 @@ C {lab_pin.sym} 180 260 0 0 {name=l28 sig_type=std_logic lab=st}
 C {lab_pin.sym} 220 290 0 1 {name=l29 sig_type=std_logic lab=na}
 C {lab_pin.sym} 220 260 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {M5 pulls st up with about 0.5 uA, so M7 injects from pa into na
-until the loop conducts. M6 then holds st near vss and M7 is off.} 300 200 0 0 0.2 0.2 {}
+until the loop conducts. M6 then holds st near vss and M7 is off.
+M5's gate is enb, so the pull-up is off while en is low.} 300 200 0 0 0.2 0.2 {}
 
 T {Outputs} 1400 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M8
@@ -322,7 +324,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 370 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1980 400 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 400 0 0 {name=l70 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2020 430 0 1 {name=l71 sig_type=std_logic lab=st2}
 C {lab_pin.sym} 2020 400 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 540 0 0 {name=M17
@@ -349,7 +351,7 @@ C {lab_pin.sym} 2220 510 0 1 {name=l77 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2180 540 0 0 {name=l78 sig_type=std_logic lab=st2}
 C {lab_pin.sym} 2220 570 0 1 {name=l79 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2220 540 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {Start-up of the reference, as M5 to M7.} 1980 600 0 0 0.2 0.2 {}
+T {Start-up of the reference, as M5 to M7, with M16 off while en is low.} 1980 600 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M19
 l=1u
@@ -387,3 +389,151 @@ C {lab_pin.sym} 2100 -30 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {M19 at twice M13 gives 8 uA at tt. The
 detector sinks copy M20 (4 um / 4 um),
 so each follower carries M19's current.} 1960 0 0 0 0.2 0.2 {}
+
+T {Power-down} 2560 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=M21
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -330 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2580 -300 0 0 {name=l110 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2620 -270 0 1 {name=l111 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2620 -300 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -160 0 0 {name=M22
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 -190 0 1 {name=l113 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2580 -160 0 0 {name=l114 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2620 -130 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 -160 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {Inverter for en, minimum length. It drives
+nine gates, so 1 um devices give edges near 0.1 ns.} 2540 -90 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -300 0 0 {name=M23
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2920 -330 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2880 -300 0 0 {name=l118 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2920 -270 0 1 {name=l119 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 2920 -300 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -160 0 0 {name=M24
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2920 -190 0 1 {name=l121 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2880 -160 0 0 {name=l122 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2920 -130 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2920 -160 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -160 0 0 {name=M25
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3120 -190 0 1 {name=l125 sig_type=std_logic lab=st}
+C {lab_pin.sym} 3080 -160 0 0 {name=l126 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3120 -130 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3120 -160 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -160 0 0 {name=M26
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 -190 0 1 {name=l129 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 3280 -160 0 0 {name=l130 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3320 -130 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3320 -160 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -160 0 0 {name=M27
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3520 -190 0 1 {name=l133 sig_type=std_logic lab=vbuf}
+C {lab_pin.sym} 3480 -160 0 0 {name=l134 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3520 -130 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3520 -160 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {en low forces both loops to their zero state: M23 and
+M24 take the constant-gm mirror gates to their rails,
+M25 holds st low while M5 is off, and M26 and M27 take
+vbias and vbuf, so M1 and the buffer sink, to vss.
+Each switch is 1 um by 0.13 um: it only has to hold
+leakage, and when off it adds about 1 fF and at most
+nA of leakage on mirror nodes that carry 47 uA.} 2860 -90 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 200 0 0 {name=M28
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2920 170 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2880 200 0 0 {name=l138 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2920 230 0 1 {name=l139 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2920 200 0 1 {name=l140 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 340 0 0 {name=M29
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2920 310 0 1 {name=l141 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2880 340 0 0 {name=l142 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2920 370 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2920 340 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 340 0 0 {name=M30
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3120 310 0 1 {name=l145 sig_type=std_logic lab=st2}
+C {lab_pin.sym} 3080 340 0 0 {name=l146 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3120 370 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3120 340 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 340 0 0 {name=M31
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 310 0 1 {name=l149 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 3280 340 0 0 {name=l150 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3320 370 0 1 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3320 340 0 1 {name=l152 sig_type=std_logic lab=vss}
+T {The same for the Vgs/R loop: M28 and M29 take pb and
+nb to their rails, M30 holds st2 low while M16 is off,
+and M31 takes vdet, so the detector sinks, to vss.} 2860 410 0 0 0.2 0.2 {}
