@@ -15,7 +15,7 @@ xld   vdd    out    vss  coil  k=1
 
 * amplifier path
 xlna  gate   src    out    vbias  vdd    vss    lna
-xbias vbias  vbuf   vdet   vdd    vss    bias
+xbias vbias  vbuf   vdet   en     vdd    vss    bias
 xbuf  out    rfout  vbuf   vdd    vss    buffer
 
 * test path
