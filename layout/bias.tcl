@@ -99,6 +99,15 @@ proc gate_to_track {x gate track} {
     cut via2 $x $track
 }
 
+# gate pad to a track, with the landing moved aside by offset so that it
+# clears a drain strip running past the device centre to another track
+proc gate_aside_to_track {x gate track offset} {
+    rect metal1 [expr {$x - 0.15}] $gate [expr {$x + 0.15}] $track
+    horizontal_wire metal1 $track [expr {min($x, $x + $offset)}] [expr {max($x, $x + $offset)}] 0.3
+    stack [expr {$x + $offset}] $track 1 2
+    cut via2 [expr {$x + $offset}] $track
+}
+
 # contact strip to a track beyond its end
 proc strip_to_track {x from track} {
     if {$track > $from} {
@@ -209,6 +218,8 @@ array set nmos_track [list \
     vbuf    [expr {$y_nmos + 0.0}] \
     vss     [expr {$y_nmos - 1.5}] \
     st      [expr {$y_nmos - 2.8}] \
+    enb     [expr {$y_nmos - 2.2}] \
+    en      [expr {$y_nmos - 3.5}] \
     nx      [expr {$y_nmos + 4.8}] \
     pb      [expr {$y_nmos + 2.0}] \
     st2     [expr {$y_nmos + 1.0}] \
@@ -227,7 +238,9 @@ array set pmos_track [list \
     nb      [expr {$y_pmos + 1.5}] \
     pb      [expr {$y_pmos + 1.0}] \
     vdet    [expr {$y_pmos + 0.5}] \
-    st2     [expr {$y_pmos - 0.5}]]
+    st2     [expr {$y_pmos - 0.5}] \
+    enb     [expr {$y_pmos + 2.0}] \
+    en      [expr {$y_pmos + 2.6}]]
 
 # M4 trunks: constant-gm side, detector side, capacitor feeds
 array set trunk_x {
@@ -246,6 +259,8 @@ array set trunk_x {
     st2         43.6
     vbuf_cap    47.0
     vdet_cap    91.5
+    enb         37.8
+    en          38.4
 }
 
 # device centres
@@ -265,6 +280,17 @@ array set x {
     r2              96.0
     detector_mirror 58.0
     m16             79.0
+    m22             28.5
+    m24             30.5
+    m25             32.5
+    m26             34.5
+    m27             36.5
+    m23             37.4
+    m21             38.8
+    m28             72.2
+    m29             74.0
+    m30             76.0
+    m31             78.0
 }
 set x(m4_left)  [expr {$x(m3) - 2.2}]
 set x(m4_right) [expr {$x(m3) + 2.2}]
@@ -313,11 +339,11 @@ foreach {name drain} {m5 st m16 st2} {
     vertical_wire metal2 $xs [expr {$y_startup - 0.2}] [expr {$pmos_track($drain) + 0.15}] 0.3
     cut via2 $xs $pmos_track($drain)
 
-    # gate to vss
+    # gate to enb, so the pull-up is off while en is low
     rect metal1 [expr {$xc - 0.15}] [expr {$y_startup + 0.225}] [expr {$xc + 0.15}] [expr {$y_startup + 0.745}]
     cut via1 $xc [expr {$y_startup + 0.6}]
-    vertical_wire metal2 $xc [expr {$pmos_track(vss) - 0.15}] [expr {$y_startup + 0.75}] 0.3
-    cut via2 $xc $pmos_track(vss)
+    vertical_wire metal2 $xc [expr {$y_startup + 0.45}] [expr {$pmos_track(enb) + 0.15}] 0.3
+    cut via2 $xc $pmos_track(enb)
 }
 
 # -----------------------------------------------------------------------------
@@ -515,6 +541,39 @@ for {set k 2} {$k < 7} {incr k} {
 vertical_wire metal2 [r2_strip 1] [expr {$r2_top - 0.25}] [expr {$r2_top + 0.25}] 0.36
 
 # -----------------------------------------------------------------------------
+# Power-down: inverter M21, M22 and switches M23 to M31
+# -----------------------------------------------------------------------------
+
+# NMOS: source to vss, drain to its net, gate from the bottom pad to enb (en
+# for the inverter), landing left of the source strip
+foreach {name drain gate} {m22 enb en m24 na enb m25 st enb m26 vbias enb m27 vbuf enb \
+                           m29 nb enb m30 st2 enb m31 vdet enb} {
+    set xc $x($name)
+    mos $name sg13_lv_nmos $xc $y_nmos 1 0.13 1
+    widen_pad $xc [expr {$y_nmos + 0.72}] 0.13 1
+    gate_aside_to_track $xc [expr {$y_nmos - 0.64}] $nmos_track($gate) -0.7
+    strip_to_track [contact $xc 0.13 1 0] [expr {$y_nmos - 0.4}] $nmos_track(vss)
+    set xd [contact $xc 0.13 1 1]
+    if {$nmos_track($drain) > $y_nmos + 0.4} {
+        strip_to_track $xd [expr {$y_nmos + 0.4}] $nmos_track($drain)
+    } elseif {$nmos_track($drain) < $y_nmos - 0.4} {
+        strip_to_track $xd [expr {$y_nmos - 0.4}] $nmos_track($drain)
+    } else {
+        cut via2 $xd $nmos_track($drain)
+    }
+}
+
+# PMOS: source to vdd, drain to its net, gate from the top pad to en
+foreach {name drain} {m21 enb m23 pa m28 pb} {
+    set xc $x($name)
+    mos $name sg13_lv_pmos $xc $y_pmos 1 0.13 1
+    widen_pad $xc [expr {$y_pmos - 0.72}] 0.13 -1
+    gate_to_track $xc [expr {$y_pmos + 0.64}] $pmos_track(en)
+    strip_to_track [contact $xc 0.13 1 0] [expr {$y_pmos - 0.4}] $pmos_track(vdd)
+    strip_to_track [contact $xc 0.13 1 1] [expr {$y_pmos + 0.4}] $pmos_track($drain)
+}
+
+# -----------------------------------------------------------------------------
 # Substrate and well ties
 # -----------------------------------------------------------------------------
 
@@ -554,6 +613,21 @@ track $pmos_track(pb)    $trunk_x(pb)    [contact $x(detector_mirror) 1 16 11]
 track $pmos_track(vdet)  $trunk_x(vdet)  $trunk_x(vdet_cap)
 track $pmos_track(st2)   $trunk_x(st2)   [expr {$x(m16) + 5.22}]
 
+# power-down switches
+track $nmos_track(na)    [contact $x(m7) 0.13 1 0]  [contact $x(m24) 0.13 1 1]
+track $nmos_track(st)    $x(m7)                     [contact $x(m25) 0.13 1 1]
+track $nmos_track(vbias) [contact $x(diodes) 0.13 2 0] [contact $x(m26) 0.13 1 1]
+track $nmos_track(vbuf)  [contact $x(diodes) 0.13 2 3] [contact $x(m27) 0.13 1 1]
+track $nmos_track(nb)    [contact $x(m18) 0.5 1 0]  [contact $x(m29) 0.13 1 1]
+track $nmos_track(st2)   $x(m18)                    [contact $x(m30) 0.13 1 1]
+track $nmos_track(vdet)  [contact $x(m20) 4 1 0]    [contact $x(m31) 0.13 1 1]
+track $nmos_track(enb)   [expr {$x(m22) - 0.7}]     [expr {$x(m31) - 0.7}]
+track $nmos_track(en)    [expr {$x(m22) - 0.7}]     $trunk_x(en)
+track $pmos_track(pa)    [contact $x(gm_mirror) 0.5 16 13] [contact $x(m23) 0.13 1 1]
+track $pmos_track(pb)    [contact $x(detector_mirror) 1 16 11] [contact $x(m28) 0.13 1 1]
+track $pmos_track(enb)   $x(m5)                     $x(m16)
+track $pmos_track(en)    $x(m23)                    $x(m28)
+
 # supplies across the cell
 track $nmos_track(vss)   0.7 88.8
 track $pmos_track(vss)   0.7 88.8
@@ -574,6 +648,13 @@ cut via3 $trunk_x(vbias) $pmos_track(vbias)
 foreach {net track} {vbuf_cap vbuf vdet_cap vdet} {
     trunk $trunk_x($net) $pmos_track($track) $y_feed
     cut via3 $trunk_x($net) $pmos_track($track)
+}
+
+# en and enb between the rows
+foreach net {en enb} {
+    trunk $trunk_x($net) $nmos_track($net) $pmos_track($net)
+    cut via3 $trunk_x($net) $nmos_track($net)
+    cut via3 $trunk_x($net) $pmos_track($net)
 }
 
 # vss from both tie rows to the tracks and the bottom plates
@@ -650,8 +731,9 @@ proc pin {name x y index} {
 pin vbias $trunk_x(vbias) 12.0 1
 pin vbuf  $trunk_x(vbuf)  12.0 2
 pin vdet  $trunk_x(vdet)  12.0 3
-pin vdd   $trunk_x(vdd)   19.0 4
-pin vss   $trunk_x(vss)   10.0 5
+pin en    $trunk_x(en)    12.0 4
+pin vdd   $trunk_x(vdd)   19.0 5
+pin vss   $trunk_x(vss)   10.0 6
 
 select top cell
 gds write bias.gds
