@@ -66,6 +66,9 @@ let test = v(test_en)
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.txt isup test
+
+* drain currents at the end, for the split by block
+show n : ids > currents.txt
 .endc
 
 .end

@@ -67,6 +67,22 @@ def powerdown_figures(time, current, test):
             "supply_test_ua": testing * 1e6}
 
 
+def leakage_split(currents_path, netlists):
+    """Each block's supply current in uA at the end of the run, from device currents."""
+    blocks = block_currents(read_currents(currents_path), read_netlists(netlists),
+                            TOP_CELL, TOP_INSTANCE)
+    return {f"{cell}_ua": amps * 1e6 for cell, amps in sorted(blocks.items())}
+
+
+def read_netlists(paths):
+    text = ""
+    for path in paths:
+        if not Path(path).is_file():
+            raise MeasureError(f"{path}: no such file")
+        text += Path(path).read_text() + "\n"
+    return read_subcircuits(text)
+
+
 # -----------------------------------------------------------------------------
 # Wake-up
 # -----------------------------------------------------------------------------
@@ -141,13 +157,7 @@ def read_snapshots(folder):
 
 def block_history(folder, cell, netlists):
     """(times, supply current in A) of one block at each snapshot."""
-    text = ""
-    for path in netlists:
-        if not Path(path).is_file():
-            raise MeasureError(f"{path}: no such file")
-        text += Path(path).read_text() + "\n"
-    subcircuits = read_subcircuits(text)
-
+    subcircuits = read_netlists(netlists)
     times, files = read_snapshots(folder)
     currents = []
     for path in files:
@@ -184,7 +194,10 @@ def run(bench, folder):
     folder = Path(folder)
     if bench == "powerdown":
         time, table = read_table(folder / "powerdown.txt", ["isup", "test"])
-        return powerdown_figures(time, table["isup"], table["test"])
+        figures = powerdown_figures(time, table["isup"], table["test"])
+        figures.update(leakage_split(folder / "currents.txt",
+                                     [folder / "run.sp", folder / "cells.spice"]))
+        return figures
 
     if bench == "wakeup":
         names = ["en", "iamp", "gm_loop", "vgs_loop"]

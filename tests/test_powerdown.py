@@ -96,11 +96,29 @@ def test_powerdown_needs_test_en_to_rise():
         powerdown.powerdown_figures(time, current, np.zeros_like(time))
 
 
-def test_powerdown_table_from_the_deck(tmp_path):
-    time, current, test = powerdown_record(0.25e-6, 0.5e-6)
-    write_table(tmp_path / "powerdown.txt", {"time": time, "isup": current, "test": test})
+def write_powerdown(folder, idle, testing):
+    time, current, test = powerdown_record(idle, testing)
+    write_table(folder / "powerdown.txt", {"time": time, "isup": current, "test": test})
+    currents = {"xfe.xbias.xm10": -20e-9, "xfe.xbias.xm11": 20e-9,
+                "xfe.xbuf.x0": 0.1e-6, "xfe.xbuf.x1": 0.2e-6, "xfe.xbuf.x2": 0.3e-6}
+    (folder / "currents.txt").write_text(show_table(currents))
+    (folder / "cells.spice").write_text(NETLIST)
+    (folder / "run.sp").write_text("* run\n")
+
+
+def test_powerdown_files_from_the_deck(tmp_path):
+    write_powerdown(tmp_path, 0.25e-6, 0.5e-6)
     figures = powerdown.run("powerdown", tmp_path)
     assert figures["supply_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["buffer_ua"] == pytest.approx(0.3)
+    assert figures["bias_ua"] == pytest.approx(0.02)
+
+
+def test_powerdown_without_device_currents_fails(tmp_path):
+    write_powerdown(tmp_path, 0.25e-6, 0.5e-6)
+    (tmp_path / "currents.txt").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        powerdown.run("powerdown", tmp_path)
 
 
 @pytest.mark.parametrize("case", ["powerdown_garbled.txt", "powerdown_missing_column.txt"])
