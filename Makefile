@@ -101,7 +101,7 @@ review: all layout
 
 # the shortest bench of each block where the ranges cross
 crossings: all layout
-	signoff sim signoff/crossings/gadtest_lna_crossings.toml ac noise startup testquiet testmode \
+	signoff sim signoff/crossings/gadtest_lna_crossings.toml ac noise startup testquiet testmode powerdown wakeup \
 	  --corner $(CROSSED) --samples 0 --out $(REVIEW)/crossings
 
 # gain at which the flag trips with the test tone, nominal part; VIEW=--schematic

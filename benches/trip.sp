@@ -9,7 +9,7 @@
 
 vdd    vdd    0      {vdd}
 ven    en     0      {vdd}
-xbias  vbias  vbuf   vdet   vdd    0      bias
+xbias  vbias  vbuf   vdet   en     vdd    0      bias
 vin    in     0      {vdd-0.1}
 xdet   in     det    rep    ref    vdet   en     vdd    0      detector
 xcmp   det    rep    strobe q      vdd    0      comparator

@@ -153,7 +153,7 @@ def core_deck(includes, tone_amp):
     comparator as in normal operation: output impedance, noise and two tones."""
     body = SUPPLY + COILS + f"""
 xlna    gate    src     out     vbias   vdd     0       lna
-xbias   vbias   vbuf    vdet    vdd     0       bias
+xbias   vbias   vbuf    vdet    vdd     vdd     0       bias
 xbuf    out     rfout   vbuf    vdd     0       buffer
 {LOAD}xdet    out     det     rep     ref     vdet    0       vdd     0       detector
 xcmp    det     rep     0       q       vdd     0       comparator
@@ -220,7 +220,7 @@ def drive_lines(node, dc, impedance, amplitudes, frequencies, delays=None):
 
 def buffer_deck(includes, dc, impedance, node_amp):
     body = SUPPLY + f"""
-xbias   vbias   vbuf    vdet    vdd     0       bias
+xbias   vbias   vbuf    vdet    vdd     vdd     0       bias
 xbuf    gate    rfout   vbuf    vdd     0       buffer
 {LOAD}""" + drive_lines("gate", dc, impedance, [node_amp, node_amp],
                                                  [TONE_HZ, SECOND_HZ])
@@ -239,7 +239,7 @@ def detector_deck(includes, dc, impedance, low_amp, high_amp):
     quiet, then the low amplitude, then the high one, a segment each."""
     start = QUIET_END
     body = SUPPLY + """
-xbias   vbias   vbuf    vdet    vdd     0       bias
+xbias   vbias   vbuf    vdet    vdd     vdd     0       bias
 xdet    node    det     rep     ref     vdet    vdd     vdd     0       detector
 xcmp    det     rep     0       q       vdd     0       comparator
 rchan   ref     channel 100

@@ -115,11 +115,14 @@ def settle_time(time, signal, start, band=SETTLE_BAND):
 
 
 def start_time(time, signal, start, name):
-    """Time after start from which a loop's resistor voltage stays at or above 90% of final."""
+    """Time after start from which a loop's resistor voltage stays at or above 90% of
+    final. A loop that has not started by the end of the record is given the whole
+    record after start, which is a lower bound on its start."""
     final = float(np.mean(signal[time >= time[-1] - TAIL_SHARE * (time[-1] - time[0])]))
     if final < LOOP_FLOOR:
-        raise MeasureError(f"the {name} loop's resistor ends at {final * 1e3:.3g} mV, "
-                           f"under {LOOP_FLOOR * 1e3:g} mV: the loop never started")
+        print(f"powerdown: the {name} loop's resistor ends at {final * 1e3:.3g} mV, "
+              f"under {LOOP_FLOOR * 1e3:g} mV: the loop never started", file=sys.stderr)
+        return time[-1] - start
     level = START_SHARE * final
     below = np.nonzero((time >= start) & (signal < level))[0]
     if below.size == 0:
@@ -175,13 +178,17 @@ def wakeup_figures(time, en, amplifier, gm_loop, vgs_loop, buffer_time, buffer):
         raise MeasureError("en never rises")
     rise = first_rise(time, en, 0.5 * top)
 
+    # The wake-up also waits for each loop, because a loop that stays off
+    # leaves a block dead while the amplifier and buffer look settled
     amplifier_us = settle_time(time, amplifier, rise) * 1e6
     buffer_us = settle_time(buffer_time, buffer, rise) * 1e6
-    return {"wake_us": max(amplifier_us, buffer_us),
+    gm_us = start_time(time, gm_loop, rise, "gm") * 1e6
+    vgs_us = start_time(time, vgs_loop, rise, "vgs") * 1e6
+    return {"wake_us": max(amplifier_us, buffer_us, gm_us, vgs_us),
             "amplifier_wake_us": amplifier_us,
             "buffer_wake_us": buffer_us,
-            "start_gm_us": start_time(time, gm_loop, rise, "gm") * 1e6,
-            "start_vgs_us": start_time(time, vgs_loop, rise, "vgs") * 1e6,
+            "start_gm_us": gm_us,
+            "start_vgs_us": vgs_us,
             "amplifier_ma": final_value(time, amplifier) * 1e3,
             "buffer_ma": final_value(buffer_time, buffer) * 1e3}
 

@@ -197,11 +197,22 @@ def test_wakeup_overshoot_settles_from_above():
     assert figures["amplifier_wake_us"] == pytest.approx(0.3 * math.log(10), abs=0.005)
 
 
-def test_wakeup_loop_that_never_starts_fails():
+@pytest.mark.parametrize("stalled", ["gm", "vgs"])
+def test_wakeup_loop_that_never_starts_takes_the_whole_record(stalled):
     time, en, amplifier, gm, vgs = wake_record()
-    with pytest.raises(MeasureError, match="vgs loop.* never started"):
-        powerdown.wakeup_figures(time, en, amplifier, gm, np.full_like(time, 3e-3),
-                                 *buffer_record(0.1e-6))
+    dead = np.full_like(time, 3e-3)
+    loops = (dead, vgs) if stalled == "gm" else (gm, dead)
+    figures = powerdown.wakeup_figures(time, en, amplifier, *loops, *buffer_record(0.1e-6))
+    record_us = (time[-1] - T_EN) * 1e6
+    assert figures[f"start_{stalled}_us"] == pytest.approx(record_us, abs=0.01)
+    assert figures["wake_us"] == pytest.approx(record_us, abs=0.01)
+
+
+def test_wakeup_waits_for_the_later_loop_in_both_orders():
+    for gm_start, vgs_start in ((0.05e-6, 1.8e-6), (1.8e-6, 0.05e-6)):
+        figures = powerdown.wakeup_figures(*wake_record(gm_start=gm_start, vgs_start=vgs_start),
+                                           *buffer_record(0.1e-6))
+        assert figures["wake_us"] == pytest.approx(1.8, abs=0.005)
 
 
 def test_wakeup_unsettled_current_fails():
