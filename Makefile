@@ -156,11 +156,10 @@ slips: all
 	  signoff sim $(CONFIG) ac testmode testquiet --corner tt,ss_hot --samples 0 --schematic \
 	    --out ../out
 
-# the start-up watch with the Vgs/R loop's start-up device removed, which
-# still starts in simulation, and with the loop cut, which must fail
+# the start-up watch with the Vgs/R loop cut, which must fail; the loop's
+# missing start-up device is a fault of the sign-off run, caught by the
+# wake-up row
 startup-faults: all
-	$(PATCHED) tests/faults/bias_no_startup.patch $(REVIEW)/startup-no_startup \
-	  signoff sim $(CONFIG) startup --corner tt,ss_cold --schematic --out ../out
 	! $(PATCHED) tests/faults/bias_loop_cut.patch $(REVIEW)/startup-loop_cut \
 	  signoff sim $(CONFIG) startup --corner tt,ss_cold --schematic --out ../out
 
