@@ -8,16 +8,14 @@
 .include $ROOT/spice/gadtest_lna.spice
 
 * -----------------------------------------------------------------------------
-* Supply lead and gate bias
+* Supply lead and bias
 * -----------------------------------------------------------------------------
 
 vsup    supply  0       {vdd}
 llead   supply  lead    1n
 rlead   lead    vdd     0.5
 
-* bias block output at tt (M8 into M9), held at every corner
-ibias   vdd     vbias   47u
-xmbias  vbias   vbias   0       0       sg13_lv_nmos w=4u l=0.13u ng=1
+xbias   vbias   vbuf    vdet    vdd     vdd     0       bias
 
 * -----------------------------------------------------------------------------
 * RF source, coils and core
@@ -32,8 +30,9 @@ xld     vdd     out     0       coil    k=1
 
 xdut    gate    src     out     vbias   vdd     0       lna
 
-* 60 fF stands for the input of the output buffer
-cbuf    out     0       60f
+* the output buffer and its 200 fF mixer load
+xbuf    out     rfout   vbuf    vdd     0       buffer
+xcload  rfout   0       cap_cmim w=11.5u l=11.5u
 
 .control
 set num_threads=1
