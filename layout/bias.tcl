@@ -119,7 +119,7 @@ proc strip_to_track {x from track} {
 }
 
 # top gate pads joined to contact strips of the same net
-proc tie {y w strips pads} {
+proc short_strips {y w strips pads} {
     set top [expr {$y + $w / 2.0 + 0.30}]
     set x1 1e9
     set x2 -1e9
@@ -185,7 +185,7 @@ proc pmos_mirror {name xc l drains strips pads} {
     # dummies on vdd
     foreach {i finger} {-1 -0.5 17 16.5} {
         set outer [contact $xc $l 16 $i]
-        tie $y_pmos 4 $outer [contact $xc $l 16 $finger]
+        short_strips $y_pmos 4 $outer [contact $xc $l 16 $finger]
         if {$pads} {
             bottom_pads [contact $xc $l 16 $finger] $y_pmos 4 $l 1
         }
@@ -360,7 +360,7 @@ bottom_pads $xc $y_nmos 4 0.13 4
 foreach {drain outer gate dummy net} {0 -1 0.5 -0.5 vbias 2 3 1.5 2.5 vbuf} {
     set xd [contact $xc 0.13 2 $drain]
     set xo [contact $xc 0.13 2 $outer]
-    tie $y_nmos 4 [list $xd $xo] [list [contact $xc 0.13 2 $gate] [contact $xc 0.13 2 $dummy]]
+    short_strips $y_nmos 4 [list $xd $xo] [list [contact $xc 0.13 2 $gate] [contact $xc 0.13 2 $dummy]]
     cut via2 $xd $nmos_track($net)
     cut via2 $xo $nmos_track($net)
 }
@@ -396,15 +396,15 @@ foreach xc [list $x(m4_left) $x(m4_right)] {
 foreach {outer pad} [list \
         [contact $x(m4_left) 0.13 2 -1] [contact $x(m4_left) 0.13 2 -0.5] \
         [contact $x(m4_right) 0.13 2 3] [contact $x(m4_right) 0.13 2 2.5]] {
-    tie $y_nmos 4 $outer $pad
+    short_strips $y_nmos 4 $outer $pad
     cut via2 $outer $nmos_track(nr)
 }
 
 # M3 diode, right dummy on na, left dummy on vss
 set xc $x(m3)
-tie $y_nmos 4 [list [contact $xc 0.13 1 1] [contact $xc 0.13 1 2]] \
+short_strips $y_nmos 4 [list [contact $xc 0.13 1 1] [contact $xc 0.13 1 2]] \
     [list $xc [contact $xc 0.13 1 1.5]]
-tie $y_nmos 4 [contact $xc 0.13 1 -1] [contact $xc 0.13 1 -0.5]
+short_strips $y_nmos 4 [contact $xc 0.13 1 -1] [contact $xc 0.13 1 -0.5]
 gate_to_track $xc [expr {$y_nmos + 2.14}] $nmos_track(na)
 cut via2 [contact $xc 0.13 1 0] $nmos_track(vss)
 cut via2 [contact $xc 0.13 1 -1] $nmos_track(vss)
@@ -460,8 +460,8 @@ mos m20_right sg13_lv_nmos [contact $xc 4 1 1.5] $y_nmos 4 4 1
 
 # gate to drain and left dummy on vdet, right dummy on vss
 set xd [contact $xc 4 1 0]
-tie $y_nmos 4 [list $xd [contact $xc 4 1 -1]] [list $xc [contact $xc 4 1 -0.5]]
-tie $y_nmos 4 [contact $xc 4 1 2] [contact $xc 4 1 1.5]
+short_strips $y_nmos 4 [list $xd [contact $xc 4 1 -1]] [list $xc [contact $xc 4 1 -0.5]]
+short_strips $y_nmos 4 [contact $xc 4 1 2] [contact $xc 4 1 1.5]
 cut via2 $xd $nmos_track(vdet)
 cut via2 [contact $xc 4 1 -1] $nmos_track(vdet)
 cut via2 [contact $xc 4 1 1] $nmos_track(vss)
