@@ -109,7 +109,9 @@ The table below holds one row for each finding.
        at tt (``--at tone_dbm=...``)
      - Rise at -25 dBm: 49.5 mV (tt), 42.1 mV (ss_hot), 47.1 mV (ss_cold),
        54.8 mV (ff_cold, over the 50 mV target). At tt the flag sets with a
-       -33 dBm tone and stays clear at -34 dBm. Taking the detector's input
+       -33 dBm tone and stays clear at -34 dBm (a single run on the first
+       front end, ``signoff sim signoff/gadtest_lna.toml testmode --corner tt
+       --at tone_dbm=-33,-34``, which no make target repeats). Taking the detector's input
        to follow the gain, a part trips with the -25 dBm tone once its gain
        at ``rfout`` is below 7.4 to 8.4 dB, and a tone of -28.4 to
        -27.4 dBm puts the trip at the 11 dB limit. These are typical-corner
@@ -318,8 +320,10 @@ The table below holds one row for each finding.
        and ``tests/test_model.py``
      - With the slip, ``testmode`` on the extracted core rises 8.09 mV at tt
        and 6.36 mV at ss_hot against the 20 mV row, and the flag stays clear
-       with the tone (``tests/patched.sh`` run of ``testmode`` at tt and
-       ss_hot). The model's tests pass.
+       with the tone (a single run, ``tests/patched.sh
+       tests/faults/detector_divider_swap.patch`` around ``signoff sim
+       signoff/gadtest_lna.toml testmode --corner tt,ss_hot``, which no make
+       target repeats). The model's tests pass.
    * - R18
      - With ``test_en`` low the followers' sinks are off and ``ref`` with the
        tester's channel drifts high; after ``test_en`` rises it needs
