@@ -289,7 +289,7 @@ The table below holds one row for each finding.
      - Schematic, tt: the trip gain of the 20 samples spreads from 7.2 to
        12.2 dB (mean 10.35 dB, sigma 1.23 dB, median 10.7 dB, each within
        0.5 dB by the 1 dB steps), against 10.66 dB for the nominal part.
-       15 of the 20 lie between 9.2 and 11.2 dB.
+       17 of the 20 lie between 9.2 and 11.2 dB.
    * - R16
      - Once ``lna`` is drawn every bench simulates its extraction, so the
        earlier circuit fault, a slip in M1's width in ``lna.sch``, moved no
