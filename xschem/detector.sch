@@ -15,8 +15,14 @@ C {iopin.sym} -400 -420 0 1 {name=p3 lab=rep}
 C {iopin.sym} -400 -380 0 1 {name=p4 lab=ref}
 C {iopin.sym} -400 -340 0 1 {name=p5 lab=vb}
 C {iopin.sym} -400 -300 0 1 {name=p6 lab=en}
-C {iopin.sym} -400 -260 0 1 {name=p7 lab=vdd}
-C {iopin.sym} -400 -220 0 1 {name=p8 lab=vss}
+C {iopin.sym} -400 -260 0 1 {name=p7 lab=code0}
+C {iopin.sym} -400 -220 0 1 {name=p8 lab=code1}
+C {iopin.sym} -400 -180 0 1 {name=p9 lab=code2}
+C {iopin.sym} -400 -140 0 1 {name=p10 lab=code3}
+C {iopin.sym} -400 -100 0 1 {name=p11 lab=code4}
+C {iopin.sym} -400 -60 0 1 {name=p12 lab=code5}
+C {iopin.sym} -400 -20 0 1 {name=p13 lab=vdd}
+C {iopin.sym} -400 20 0 1 {name=p14 lab=vss}
 
 T {detector follower} 0 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1
@@ -76,27 +82,29 @@ T {hold cap, limits the
 C {lab_pin.sym} 300 -180 0 0 {name=l9 sig_type=std_logic lab=source_det}
 C {lab_pin.sym} 300 -120 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -50 0 0 {name=M3
-l=4u
-w=4u
-ng=1
+l=4.25u
+w=3u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-T {16 um2 for current
-matching, 8 uA} 240 -110 0 0 0.2 0.2 {}
+T {0.7 of M20, about 5.6 uA, the sink
+at code 0. Fingers of 0.3 um as in the
+DAC units, so that the ratio holds} 240 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -80 0 0 {name=l11 sig_type=std_logic lab=source_det}
 C {lab_pin.sym} 180 -50 0 0 {name=l12 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 220 -20 0 0 {name=l13 sig_type=std_logic lab=sink_det}
 C {lab_pin.sym} 220 -50 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M5
 l=0.13u
-w=1u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-T {sink off while en
-is low} 240 40 0 0 0.2 0.2 {}
+T {sink and DAC off while en is
+low. 4 um keeps the code-dependent
+drop under 2 mV} 240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 70 0 0 {name=l15 sig_type=std_logic lab=sink_det}
 C {lab_pin.sym} 180 100 0 0 {name=l16 sig_type=std_logic lab=en}
 C {lab_pin.sym} 220 130 0 0 {name=l17 sig_type=std_logic lab=vss}
@@ -172,9 +180,9 @@ spiceprefix=X}
 C {lab_pin.sym} 1100 -180 0 0 {name=l39 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1100 -120 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -50 0 0 {name=M4
-l=4u
-w=4u
-ng=1
+l=4.25u
+w=3u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -184,8 +192,8 @@ C {lab_pin.sym} 1020 -20 0 0 {name=l43 sig_type=std_logic lab=sink_rep}
 C {lab_pin.sym} 1020 -50 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M6
 l=0.13u
-w=1u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -212,6 +220,381 @@ spiceprefix=X}
 C {lab_pin.sym} 1300 -180 0 0 {name=l51 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1300 -120 0 0 {name=l52 sig_type=std_logic lab=vss}
 
+T {trim DAC} 0 500 0 0 0.3 0.3 {}
+T {Bit k steers 2^k units from vdd into the detector sink, which pulls det down.
+Units, M3 and M4 take their gate from vb, so the DAC is a fixed ratio of the
+mirror. The units are steered rather than switched off, so their channel charge
+stays put and a code step does not kick vb, which recovers in about 1 us.} 0 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MI0P
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l100a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l100b sig_type=std_logic lab=code0}
+C {lab_pin.sym} 20 630 0 0 {name=l100c sig_type=std_logic lab=code0_b}
+C {lab_pin.sym} 20 600 0 0 {name=l100d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MI0N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 670 0 0 {name=l101a sig_type=std_logic lab=code0_b}
+C {lab_pin.sym} -20 700 0 0 {name=l101b sig_type=std_logic lab=code0}
+C {lab_pin.sym} 20 730 0 0 {name=l101c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 700 0 0 {name=l101d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 820 0 0 {name=MS0
+l=0.13u
+w=0.25u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 790 0 0 {name=l102a sig_type=std_logic lab=source_det}
+C {lab_pin.sym} -20 820 0 0 {name=l102b sig_type=std_logic lab=code0}
+C {lab_pin.sym} 20 850 0 0 {name=l102c sig_type=std_logic lab=dac0}
+C {lab_pin.sym} 20 820 0 0 {name=l102d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 820 0 0 {name=MD0
+l=0.13u
+w=0.25u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 220 790 0 0 {name=l103a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 820 0 0 {name=l103b sig_type=std_logic lab=code0_b}
+C {lab_pin.sym} 220 850 0 0 {name=l103c sig_type=std_logic lab=dac0}
+C {lab_pin.sym} 220 820 0 0 {name=l103d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MU0
+l=32.3u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l104a sig_type=std_logic lab=dac0}
+C {lab_pin.sym} -20 1000 0 0 {name=l104b sig_type=std_logic lab=vb}
+C {lab_pin.sym} 20 1030 0 0 {name=l104c sig_type=std_logic lab=sink_det}
+C {lab_pin.sym} 20 1000 0 0 {name=l104d sig_type=std_logic lab=vss}
+T {1 unit} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MI1P
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l105a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 600 0 0 {name=l105b sig_type=std_logic lab=code1}
+C {lab_pin.sym} 420 630 0 0 {name=l105c sig_type=std_logic lab=code1_b}
+C {lab_pin.sym} 420 600 0 0 {name=l105d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MI1N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 420 670 0 0 {name=l106a sig_type=std_logic lab=code1_b}
+C {lab_pin.sym} 380 700 0 0 {name=l106b sig_type=std_logic lab=code1}
+C {lab_pin.sym} 420 730 0 0 {name=l106c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 700 0 0 {name=l106d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 820 0 0 {name=MS1
+l=0.13u
+w=0.5u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 420 790 0 0 {name=l107a sig_type=std_logic lab=source_det}
+C {lab_pin.sym} 380 820 0 0 {name=l107b sig_type=std_logic lab=code1}
+C {lab_pin.sym} 420 850 0 0 {name=l107c sig_type=std_logic lab=dac1}
+C {lab_pin.sym} 420 820 0 0 {name=l107d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 820 0 0 {name=MD1
+l=0.13u
+w=0.5u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 620 790 0 0 {name=l108a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 820 0 0 {name=l108b sig_type=std_logic lab=code1_b}
+C {lab_pin.sym} 620 850 0 0 {name=l108c sig_type=std_logic lab=dac1}
+C {lab_pin.sym} 620 820 0 0 {name=l108d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MU1[1:0]
+l=32.3u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=l109a sig_type=std_logic lab=dac1}
+C {lab_pin.sym} 380 1000 0 0 {name=l109b sig_type=std_logic lab=vb}
+C {lab_pin.sym} 420 1030 0 0 {name=l109c sig_type=std_logic lab=sink_det}
+C {lab_pin.sym} 420 1000 0 0 {name=l109d sig_type=std_logic lab=vss}
+T {2 units} 440 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MI2P
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=l110a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 600 0 0 {name=l110b sig_type=std_logic lab=code2}
+C {lab_pin.sym} 820 630 0 0 {name=l110c sig_type=std_logic lab=code2_b}
+C {lab_pin.sym} 820 600 0 0 {name=l110d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MI2N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 820 670 0 0 {name=l111a sig_type=std_logic lab=code2_b}
+C {lab_pin.sym} 780 700 0 0 {name=l111b sig_type=std_logic lab=code2}
+C {lab_pin.sym} 820 730 0 0 {name=l111c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 700 0 0 {name=l111d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 820 0 0 {name=MS2
+l=0.13u
+w=1u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 820 790 0 0 {name=l112a sig_type=std_logic lab=source_det}
+C {lab_pin.sym} 780 820 0 0 {name=l112b sig_type=std_logic lab=code2}
+C {lab_pin.sym} 820 850 0 0 {name=l112c sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 820 820 0 0 {name=l112d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 820 0 0 {name=MD2
+l=0.13u
+w=1u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1020 790 0 0 {name=l113a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 820 0 0 {name=l113b sig_type=std_logic lab=code2_b}
+C {lab_pin.sym} 1020 850 0 0 {name=l113c sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 1020 820 0 0 {name=l113d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MU2[3:0]
+l=32.3u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=l114a sig_type=std_logic lab=dac2}
+C {lab_pin.sym} 780 1000 0 0 {name=l114b sig_type=std_logic lab=vb}
+C {lab_pin.sym} 820 1030 0 0 {name=l114c sig_type=std_logic lab=sink_det}
+C {lab_pin.sym} 820 1000 0 0 {name=l114d sig_type=std_logic lab=vss}
+T {4 units} 840 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MI3P
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l115a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 600 0 0 {name=l115b sig_type=std_logic lab=code3}
+C {lab_pin.sym} 1220 630 0 0 {name=l115c sig_type=std_logic lab=code3_b}
+C {lab_pin.sym} 1220 600 0 0 {name=l115d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MI3N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1220 670 0 0 {name=l116a sig_type=std_logic lab=code3_b}
+C {lab_pin.sym} 1180 700 0 0 {name=l116b sig_type=std_logic lab=code3}
+C {lab_pin.sym} 1220 730 0 0 {name=l116c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 700 0 0 {name=l116d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 820 0 0 {name=MS3
+l=0.13u
+w=2u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1220 790 0 0 {name=l117a sig_type=std_logic lab=source_det}
+C {lab_pin.sym} 1180 820 0 0 {name=l117b sig_type=std_logic lab=code3}
+C {lab_pin.sym} 1220 850 0 0 {name=l117c sig_type=std_logic lab=dac3}
+C {lab_pin.sym} 1220 820 0 0 {name=l117d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 820 0 0 {name=MD3
+l=0.13u
+w=2u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1420 790 0 0 {name=l118a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 820 0 0 {name=l118b sig_type=std_logic lab=code3_b}
+C {lab_pin.sym} 1420 850 0 0 {name=l118c sig_type=std_logic lab=dac3}
+C {lab_pin.sym} 1420 820 0 0 {name=l118d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MU3[7:0]
+l=32.3u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=l119a sig_type=std_logic lab=dac3}
+C {lab_pin.sym} 1180 1000 0 0 {name=l119b sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1220 1030 0 0 {name=l119c sig_type=std_logic lab=sink_det}
+C {lab_pin.sym} 1220 1000 0 0 {name=l119d sig_type=std_logic lab=vss}
+T {8 units} 1240 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MI4P
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 0 {name=l120a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 600 0 0 {name=l120b sig_type=std_logic lab=code4}
+C {lab_pin.sym} 1620 630 0 0 {name=l120c sig_type=std_logic lab=code4_b}
+C {lab_pin.sym} 1620 600 0 0 {name=l120d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=MI4N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1620 670 0 0 {name=l121a sig_type=std_logic lab=code4_b}
+C {lab_pin.sym} 1580 700 0 0 {name=l121b sig_type=std_logic lab=code4}
+C {lab_pin.sym} 1620 730 0 0 {name=l121c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 700 0 0 {name=l121d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 820 0 0 {name=MS4
+l=0.13u
+w=4u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1620 790 0 0 {name=l122a sig_type=std_logic lab=source_det}
+C {lab_pin.sym} 1580 820 0 0 {name=l122b sig_type=std_logic lab=code4}
+C {lab_pin.sym} 1620 850 0 0 {name=l122c sig_type=std_logic lab=dac4}
+C {lab_pin.sym} 1620 820 0 0 {name=l122d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 820 0 0 {name=MD4
+l=0.13u
+w=4u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1820 790 0 0 {name=l123a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 820 0 0 {name=l123b sig_type=std_logic lab=code4_b}
+C {lab_pin.sym} 1820 850 0 0 {name=l123c sig_type=std_logic lab=dac4}
+C {lab_pin.sym} 1820 820 0 0 {name=l123d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MU4[15:0]
+l=32.3u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 0 {name=l124a sig_type=std_logic lab=dac4}
+C {lab_pin.sym} 1580 1000 0 0 {name=l124b sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1620 1030 0 0 {name=l124c sig_type=std_logic lab=sink_det}
+C {lab_pin.sym} 1620 1000 0 0 {name=l124d sig_type=std_logic lab=vss}
+T {16 units} 1640 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MI5P
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 0 {name=l125a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 600 0 0 {name=l125b sig_type=std_logic lab=code5}
+C {lab_pin.sym} 2020 630 0 0 {name=l125c sig_type=std_logic lab=code5_b}
+C {lab_pin.sym} 2020 600 0 0 {name=l125d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MI5N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2020 670 0 0 {name=l126a sig_type=std_logic lab=code5_b}
+C {lab_pin.sym} 1980 700 0 0 {name=l126b sig_type=std_logic lab=code5}
+C {lab_pin.sym} 2020 730 0 0 {name=l126c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 700 0 0 {name=l126d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 820 0 0 {name=MS5
+l=0.13u
+w=8u
+ng=32
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2020 790 0 0 {name=l127a sig_type=std_logic lab=source_det}
+C {lab_pin.sym} 1980 820 0 0 {name=l127b sig_type=std_logic lab=code5}
+C {lab_pin.sym} 2020 850 0 0 {name=l127c sig_type=std_logic lab=dac5}
+C {lab_pin.sym} 2020 820 0 0 {name=l127d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 820 0 0 {name=MD5
+l=0.13u
+w=8u
+ng=32
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2220 790 0 0 {name=l128a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2180 820 0 0 {name=l128b sig_type=std_logic lab=code5_b}
+C {lab_pin.sym} 2220 850 0 0 {name=l128c sig_type=std_logic lab=dac5}
+C {lab_pin.sym} 2220 820 0 0 {name=l128d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MU5[31:0]
+l=32.3u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 0 {name=l129a sig_type=std_logic lab=dac5}
+C {lab_pin.sym} 1980 1000 0 0 {name=l129b sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2020 1030 0 0 {name=l129c sig_type=std_logic lab=sink_det}
+C {lab_pin.sym} 2020 1000 0 0 {name=l129d sig_type=std_logic lab=vss}
+T {32 units} 2040 1040 0 0 0.2 0.2 {}
+T {Steering switches are 0.25 um wide per unit
+in fingers of 0.25 um, so every leg sees the
+same drop and its units the same Vds} 40 1120 0 0 0.2 0.2 {}
+T {Unit 0.3 um / 32.3 um. 9.7 um2 keeps each unit
+within about 1%, so the MSB step stays monotonic.
+The span of 2.05 in current gives the range at
+-40 C and the mean LSB at 85 C} 40 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 820 0 0 {name=MS6
+l=0.13u
+w=6.5u
+ng=26
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2520 790 0 0 {name=l130a sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2480 820 0 0 {name=l130b sig_type=std_logic lab=en}
+C {lab_pin.sym} 2520 850 0 0 {name=l130c sig_type=std_logic lab=fix_rep}
+C {lab_pin.sym} 2520 820 0 0 {name=l130d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1000 0 0 {name=MR[25:0]
+l=32.3u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2520 970 0 0 {name=l131a sig_type=std_logic lab=fix_rep}
+C {lab_pin.sym} 2480 1000 0 0 {name=l131b sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2520 1030 0 0 {name=l131c sig_type=std_logic lab=sink_rep}
+C {lab_pin.sym} 2520 1000 0 0 {name=l131d sig_type=std_logic lab=vss}
+T {fixed leg of 26 units beside the replica sink,
+so the pair balances at code 26 (011010), the
+centre of the span in log terms, rather than at
+mid-code} 2540 1040 0 0 0.2 0.2 {}
+
 T {estimated wire load} 0 220 0 0 0.3 0.3 {}
 C {capa.sym} 0 320 0 0 {name=Cw1
 m=1
@@ -233,3 +616,33 @@ m=1
 value=5f}
 C {lab_pin.sym} 360 290 0 0 {name=l67 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 360 350 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {capa.sym} 480 320 0 0 {name=Cw5
+m=1
+value=3f}
+C {lab_pin.sym} 480 290 0 0 {name=lw69 sig_type=std_logic lab=code0}
+C {lab_pin.sym} 480 350 0 0 {name=lw70 sig_type=std_logic lab=vss}
+C {capa.sym} 600 320 0 0 {name=Cw6
+m=1
+value=3f}
+C {lab_pin.sym} 600 290 0 0 {name=lw71 sig_type=std_logic lab=code1}
+C {lab_pin.sym} 600 350 0 0 {name=lw72 sig_type=std_logic lab=vss}
+C {capa.sym} 720 320 0 0 {name=Cw7
+m=1
+value=3f}
+C {lab_pin.sym} 720 290 0 0 {name=lw73 sig_type=std_logic lab=code2}
+C {lab_pin.sym} 720 350 0 0 {name=lw74 sig_type=std_logic lab=vss}
+C {capa.sym} 840 320 0 0 {name=Cw8
+m=1
+value=3f}
+C {lab_pin.sym} 840 290 0 0 {name=lw75 sig_type=std_logic lab=code3}
+C {lab_pin.sym} 840 350 0 0 {name=lw76 sig_type=std_logic lab=vss}
+C {capa.sym} 960 320 0 0 {name=Cw9
+m=1
+value=3f}
+C {lab_pin.sym} 960 290 0 0 {name=lw77 sig_type=std_logic lab=code4}
+C {lab_pin.sym} 960 350 0 0 {name=lw78 sig_type=std_logic lab=vss}
+C {capa.sym} 1080 320 0 0 {name=Cw10
+m=1
+value=3f}
+C {lab_pin.sym} 1080 290 0 0 {name=lw79 sig_type=std_logic lab=code5}
+C {lab_pin.sym} 1080 350 0 0 {name=lw80 sig_type=std_logic lab=vss}

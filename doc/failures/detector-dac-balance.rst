@@ -1,0 +1,25 @@
+Trim range and LSB not met with the pair balanced at mid-code
+=============================================================
+
+Symptom
+-------
+With the replica's fixed leg at half scale (32 units), no unit size gave both
+8 mV of range at each end at -40 C and a mean LSB of at most 0.4 mV at 85 C.
+A first cut with 25 units and 0.3 um / 22.8 um units reached 11.1 mV at
+ss_cold and 10.7 mV at ff_cold, with a mean LSB of 0.48 mV at ss_hot.
+
+Cause
+-----
+A sink step moves ``det`` by the log of the current ratio. A linear DAC that is
+balanced at mid-code spans a ratio of at least 3.0 to reach 8 mV above the
+balance, so its mean LSB at 85 C exceeds 0.5 mV. The mean LSB is set by the
+span alone, and the range at each end by where the balance lies in that span,
+measured in log terms.
+
+Fix
+---
+The detector's sink runs from 0.67 to 1.37 times the replica's (a span near
+2.05), and the replica carries 26 units, so the balance lies at code 26, the
+centre of the span in log terms. The SAR finds the balance wherever it lies.
+Units were lengthened to 32.3 um and M3 and M4 shortened to 4.25 um so the
+follower stays near 8 uA at the balance.
