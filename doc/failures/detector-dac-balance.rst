@@ -3,10 +3,10 @@ Trim range and LSB not met with the pair balanced at mid-code
 
 Symptom
 -------
-With the replica's fixed leg at half scale (32 units), no unit size gave both
-8 mV of range at each end at -40 C and a mean LSB of at most 0.4 mV at 85 C.
-A first cut with 25 units and 0.3 um / 22.8 um units reached 11.1 mV at
-ss_cold and 10.7 mV at ff_cold, with a mean LSB of 0.48 mV at ss_hot.
+A first cut with 0.3 um / 22.8 um units and 25 units in the replica reached
+11.1 mV of range at ss_cold and 10.7 mV at ff_cold, but its mean LSB at ss_hot
+was 0.48 mV, over 0.4 mV. Moving the balance to mid-code, as first planned,
+makes this worse.
 
 Cause
 -----
