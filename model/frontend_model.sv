@@ -5,12 +5,13 @@
 `timescale 1ns / 1fs
 
 module frontend_model (
-    input  real  source,
-    input  logic test_en,
-    input  logic strobe,
-    output real  rfout,
-    output logic decision,
-    output logic tick
+    input  real        source,
+    input  logic       test_en,
+    input  logic       strobe,
+    input  logic [5:0] code,
+    output real        rfout,
+    output logic       decision,
+    output logic       tick
 );
 
     `include "rf_sample.svh"
@@ -25,7 +26,8 @@ module frontend_model (
 
     lna_model        core       (.tick(tick), .source(source), .node(node));
     buffer_model     buffer     (.node(node), .rfout(rfout));
-    detector_model   detector   (.tick(tick), .enable(test_en), .node(node), .det(det), .rep(rep));
+    detector_model   detector   (.tick(tick), .enable(test_en), .code(code),
+                                 .node(node), .det(det), .rep(rep));
     comparator_model comparator (.strobe(strobe), .inp(det), .inn(rep), .decision(decision));
 
 endmodule

@@ -23,20 +23,20 @@ module sequencer (
     // -------------------------------------------------------------------------
 
     // default sequence
-    localparam logic [4:0] QUIET_FIRST = 5'd3;
-    localparam logic [4:0] QUIET_LAST  = 5'd6;
-    localparam logic [4:0] TONE_FIRST  = 5'd9;
-    localparam logic [4:0] TONE_LAST   = 5'd12;
-    localparam logic [4:0] DONE_EDGE   = 5'd13;
+    localparam logic [4:0] QUIET_FIRST   = 5'd3;
+    localparam logic [4:0] QUIET_LAST    = 5'd6;
+    localparam logic [4:0] TONE_FIRST    = 5'd9;
+    localparam logic [4:0] TONE_LAST     = 5'd12;
+    localparam logic [4:0] DONE_EDGE     = 5'd13;
 
     // auto-zeroed sequence, one zeroing decision every second edge
-    localparam logic [4:0] ZERO_FIRST     = 5'd2;
-    localparam logic [4:0] ZERO_LAST      = 5'd12;
-    localparam logic [4:0] AZ_TONE_FIRST  = 5'd15;
-    localparam logic [4:0] AZ_TONE_LAST   = 5'd18;
-    localparam logic [4:0] AZ_DONE_EDGE   = 5'd19;
+    localparam logic [4:0] ZERO_FIRST    = 5'd2;
+    localparam logic [4:0] ZERO_LAST     = 5'd12;
+    localparam logic [4:0] AZ_TONE_FIRST = 5'd15;
+    localparam logic [4:0] AZ_TONE_LAST  = 5'd18;
+    localparam logic [4:0] AZ_DONE_EDGE  = 5'd19;
 
-    localparam logic [5:0] MID_SCALE   = 6'b100000;
+    localparam logic [5:0] MID_SCALE     = 6'b100000;
 
     logic       reset_n;
     logic [4:0] edge_count;

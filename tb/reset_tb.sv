@@ -8,20 +8,26 @@ module reset_tb;
 
     localparam real HALF_NS        = 25.0;         // 20 MHz
     localparam int  TRIALS         = 24;
-    localparam int  SEQUENCE_EDGES = 20;
+    localparam int  SEQUENCE_EDGES = 24;
     localparam int  SEED           = 7;
 
-    logic clk;
-    logic rst_n;
-    logic test_en;
-    logic decision;
-    logic strobe;
-    logic tone_req;
-    logic pass;
-    logic done;
+    localparam logic [5:0] MID_SCALE = 6'b100000;
 
-    sequencer dut (.clk(clk), .rst_n(rst_n), .test_en(test_en), .decision(decision),
-                   .strobe(strobe), .tone_req(tone_req), .pass(pass), .done(done));
+    logic       clk;
+    logic       rst_n;
+    logic       test_en;
+    logic       en;
+    logic       autozero;
+    logic       decision;
+    logic       strobe;
+    logic       tone_req;
+    logic       pass;
+    logic       done;
+    logic [5:0] code;
+
+    sequencer dut (.clk(clk), .rst_n(rst_n), .test_en(test_en), .en(en), .autozero(autozero),
+                   .decision(decision), .strobe(strobe), .tone_req(tone_req), .pass(pass),
+                   .done(done), .code(code));
 
     integer seed            = SEED;
     int     unknown_outputs = 0;
@@ -46,16 +52,19 @@ module reset_tb;
 
     typedef enum {CHECK_NONE, CHECK_KNOWN, CHECK_RESET} check_t;
 
-    // Counts every output that is x or z, or off its reset value if one is due
+    // Counts every output bit that is x or z, or off its reset value if one
+    // is due
     function automatic void check_outputs(check_t mode);
-        logic [3:0] outputs;
+        logic [9:0] outputs;
+        logic [9:0] reset_values;
         if (mode == CHECK_NONE)
             return;
-        outputs = {strobe, tone_req, pass, done};
-        for (int k = 0; k < 4; k++)
+        outputs      = {strobe, tone_req, pass, done, code};
+        reset_values = {4'b0000, MID_SCALE};
+        for (int k = 0; k < 10; k++)
             if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1)
                 unknown_outputs++;
-            else if (mode == CHECK_RESET && outputs[k] !== 1'b0)
+            else if (mode == CHECK_RESET && outputs[k] !== reset_values[k])
                 unknown_outputs++;
     endfunction
 
@@ -87,26 +96,36 @@ module reset_tb;
             clk      = ($unsigned($random(seed)) % 8 == 0) ? any_level() : (clk === 1'b1 ? 1'b0 : 1'b1);
             rst_n    = mostly_high();
             test_en  = mostly_high();
+            en       = mostly_high();
+            autozero = any_level();
             decision = any_level();
             #($unsigned($random(seed)) % 40 + 1);
         end
     endtask
 
     // The first trial starts at power-up with every input unknown, the others
-    // from a scrambled state. The kit's clock gate powers up unknown and opens
-    // only while clk is low, so the first cycle of the reset is not checked.
-    task automatic trial(bit enable_during_reset, bit power_up);
+    // from a scrambled state. The outputs are checked from the moment rst_n
+    // falls, whatever clk does, because the reset masks the strobe while the
+    // kit's clock gate still holds an unknown enable.
+    typedef enum {HOLD_NONE, HOLD_TEST_EN, HOLD_EN} hold_t;
+
+    task automatic trial(hold_t hold, logic zeroed, bit power_up);
         if (power_up)
             #(HALF_NS);
         else
             scramble();
 
-        rst_n   = 1'b0;
-        test_en = enable_during_reset;
+        rst_n    = 1'b0;
+        test_en  = hold != HOLD_TEST_EN;
+        en       = hold != HOLD_EN;
+        autozero = zeroed;
+        #0.001;
+        check_outputs(CHECK_RESET);
         #(HALF_NS);
+        check_outputs(CHECK_RESET);
         clk = known_level();
         #(HALF_NS);
-        clock_cycle(CHECK_NONE);
+        check_outputs(CHECK_RESET);
         repeat (2 + $unsigned($random(seed)) % 6)
             clock_cycle(CHECK_RESET);
 
@@ -114,10 +133,11 @@ module reset_tb;
         rst_n = 1'b1;
         #(HALF_NS);
         check_outputs(CHECK_RESET);
-        if (!enable_during_reset) begin
+        if (hold != HOLD_NONE) begin
             repeat (2 + $unsigned($random(seed)) % 4)
                 clock_cycle(CHECK_RESET);
             test_en = 1'b1;
+            en      = 1'b1;
             #(HALF_NS);
             check_outputs(CHECK_RESET);
         end
@@ -130,7 +150,7 @@ module reset_tb;
     initial begin
         for (int index = 0; index < TRIALS; index++) begin
             healthy_part = index % 4 < 2;
-            trial(index % 2, index == 0);
+            trial(hold_t'(index % 3), (index / 3) % 2, index == 0);
         end
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

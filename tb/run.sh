@@ -41,7 +41,7 @@ build() {
     fi
 }
 
-build sequencer_tb -I "$root/model" "$root/tb/sequencer_tb.sv" "$root/rtl/sequencer.sv" "${model[@]}" "${kit[@]}"
+build sequencer_tb -I "$root/model" -I "$root/tb" "$root/tb/sequencer_tb.sv" "$root/rtl/sequencer.sv" "${model[@]}" "${kit[@]}"
 build reset_tb "$root/tb/reset_tb.sv" "$root/rtl/sequencer.sv" "${kit[@]}"
 
 # -----------------------------------------------------------------------------
