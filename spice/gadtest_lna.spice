@@ -19,7 +19,8 @@ xbias vbias  vbuf   vdet   vdd    vss    bias
 xbuf  out    rfout  vbuf   vdd    vss    buffer
 
 * test path
-xdet  out    det    rep    ref    vdet   test_en  vdd  vss  detector
+xdet  out    det    rep    ref    vdet   test_en
++     code0  code1  code2  code3  code4  code5  vdd  vss  detector
 xcmp  det    rep    strobe decision      vdd      vss  comparator
 xseq  clk    rst_n  test_en  en  autozero  decision  strobe  tone_req  pass  done
 +     code0  code1  code2  code3  code4  code5  vdd  vss  sequencer_cosim
