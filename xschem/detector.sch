@@ -224,7 +224,7 @@ T {trim DAC} 0 500 0 0 0.3 0.3 {}
 T {Bit k steers 2^k units from vdd into the detector sink, which pulls det down.
 Units, M3 and M4 take their gate from vb, so the DAC is a fixed ratio of the
 mirror. The units are steered rather than switched off, so their channel charge
-stays put and a code step does not kick vb, which recovers in about 1 us.} 0 540 0 0 0.2 0.2 {}
+stays put and a code step does not kick vb, which takes several hundred ns to recover.} 0 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MI0P
 l=0.13u
 w=0.5u

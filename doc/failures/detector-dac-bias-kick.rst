@@ -12,8 +12,8 @@ Cause
 The first DAC switched each leg off at its drain. An idle leg's units fell into
 the linear region, and their channel charge, drawn from ``vdet``, changed at
 every code step. ``vdet`` carries the gate area of every unit and recovers
-through the reference diode in about 1 us, so after a major carry every sink
-ran low for several hundred nanoseconds. A zeroing step lasts 100 ns.
+only through the reference diode, so after a major carry every sink ran low
+for several hundred nanoseconds. A zeroing step lasts 100 ns.
 
 Fix
 ---
