@@ -18,8 +18,8 @@ measured in log terms.
 
 Fix
 ---
-The detector's sink runs from 0.67 to 1.37 times the replica's (a span near
-2.05), and the replica carries 26 units, so the balance lies at code 26, the
-centre of the span in log terms. The SAR finds the balance wherever it lies.
+The units are sized for a span near 2.05 in current, and the replica carries
+26 units, so the balance lies at code 26, the centre of the span in log terms.
+At tt the detector's sink at code 0 is 0.69 times the replica's. The SAR finds the balance wherever it lies.
 Units were lengthened to 32.3 um and M3 and M4 shortened to 4.25 um so the
 follower stays near 8 uA at the balance.
