@@ -11,7 +11,9 @@ vdd    vdd    0      {vdd}
 ven    en     0      {vdd}
 xbias  vbias  vbuf   vdet   en     vdd    0      bias
 vin    in     0      {vdd-0.1}
-xdet   in     det    rep    ref    vdet   en     vdd    0      detector
+* trim code at the balance that the default sequence holds (011010)
+xdet   in     det    rep    ref    vdet   en
++      0      en     0      en     en     0      vdd    0      detector
 xcmp   det    rep    strobe q      vdd    0      comparator
 
 * -----------------------------------------------------------------------------

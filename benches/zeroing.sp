@@ -32,7 +32,7 @@ rsup   lead    vdd     0.5
 * detector input follows the supply.
 vin    vdd     in      0.1
 
-xbias  vbias   vbuf    vdet    vdd     0       bias
+xbias  vbias   vbuf    vdet    en      vdd     0       bias
 xdet   in      det     rep     ref     vdet    test_en
 +      code0   code1   code2   code3   code4   code5   vdd   0   detector
 xcmp   det     rep     strobe  decision        vdd     0       comparator

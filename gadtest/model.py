@@ -155,7 +155,8 @@ def core_deck(includes, tone_amp):
 xlna    gate    src     out     vbias   vdd     0       lna
 xbias   vbias   vbuf    vdet    vdd     vdd     0       bias
 xbuf    out     rfout   vbuf    vdd     0       buffer
-{LOAD}xdet    out     det     rep     ref     vdet    0       vdd     0       detector
+{LOAD}xdet    out     det     rep     ref     vdet    0
++       0       0       0       0       0       0       vdd     0       detector
 xcmp    det     rep     0       q       vdd     0       comparator
 rmeter  ref     meter   100
 cmeter  meter   0       50p
@@ -240,7 +241,9 @@ def detector_deck(includes, dc, impedance, low_amp, high_amp):
     start = QUIET_END
     body = SUPPLY + """
 xbias   vbias   vbuf    vdet    vdd     vdd     0       bias
-xdet    node    det     rep     ref     vdet    vdd     vdd     0       detector
+* trim code at the balance that the default sequence holds (011010)
+xdet    node    det     rep     ref     vdet    vdd
++       0       vdd     0       vdd     vdd     0       vdd     0       detector
 xcmp    det     rep     0       q       vdd     0       comparator
 rchan   ref     channel 100
 cchan   channel 0       50p
