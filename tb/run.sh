@@ -60,6 +60,12 @@ run() {
         echo "run.sh: $name ended with status $status" >&2
         exit 1
     fi
+    # vvp reports some run-time errors, such as a case on a string, and goes on
+    if grep -q "^VVP ERROR" "$work/$name.log"; then
+        grep -m 3 "^VVP ERROR" "$work/$name.log" >&2
+        echo "run.sh: $name met a run-time error" >&2
+        exit 1
+    fi
     if (( $(grep -cE "^$figure = [0-9]+\$" "$work/$name.log") != 1 )); then
         tail -n 5 "$work/$name.log" >&2
         echo "run.sh: $name printed no $figure line" >&2

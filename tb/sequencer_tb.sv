@@ -371,11 +371,12 @@ module sequencer_tb;
 
     task automatic drop_signal(string signal);
         in_sequence = 1'b0;
-        case (signal)
-            "rst_n":   rst_n   = 1'b0;
-            "test_en": test_en = 1'b0;
-            default:   en      = 1'b0;
-        endcase
+        if (signal == "rst_n")
+            rst_n = 1'b0;
+        else if (signal == "test_en")
+            test_en = 1'b0;
+        else
+            en = 1'b0;
     endtask
 
     // The strobe is masked by the reset, so a running one ends at once
