@@ -27,17 +27,19 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Drivers and loads
 # A pad cell's core-side buffer drives each input. The tester's outputs drive
 # a pad's core-side input and the route to it (20 fF), the strobe drives the
-# comparator's clock inverter and its short route (10 fF).
+# comparator's clock inverter and its short route (10 fF), and each code bit
+# a kit buffer beside the detector's trim (10 fF).
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.020 [get_ports {tone_req pass done}]
 set_load 0.010 [get_ports strobe]
+set_load 0.010 [get_ports {code[*]}]
 
 # Tester inputs
-# Every register takes the falling edge, so the tester drives rst_n and
-# test_en at the rising edge of clk, half a cycle away. 5 ns covers the
-# tester's edge placement and the channel skew.
-set_input_delay -clock clk -max 5.0 [get_ports {rst_n test_en}]
-set_input_delay -clock clk -min 0.0 [get_ports {rst_n test_en}]
+# Every register takes the falling edge, so the tester drives rst_n,
+# test_en, en and autozero at the rising edge of clk, half a cycle away. 5 ns
+# covers the tester's edge placement and the channel skew.
+set_input_delay -clock clk -max 5.0 [get_ports {rst_n test_en en autozero}]
+set_input_delay -clock clk -min 0.0 [get_ports {rst_n test_en en autozero}]
 
 # Comparator decision
 # The SR latch behind the StrongARM holds through the precharge, so decision
@@ -51,6 +53,13 @@ set_input_delay -clock strobe -min 0.0  [get_ports decision]
 # falling edge that launches them.
 set_output_delay -clock clk -max 5.0 [get_ports {tone_req pass done}]
 set_output_delay -clock clk -min 0.0 [get_ports {tone_req pass done}]
+
+# Trim code
+# The detector strobes a new code 75 ns after the falling edge that sets it.
+# The code is held to the tester outputs' half cycle, which leaves the rest
+# to the filter's settling.
+set_output_delay -clock clk -max 5.0 [get_ports {code[*]}]
+set_output_delay -clock clk -min 0.0 [get_ports {code[*]}]
 
 # Derate
 set_timing_derate -early 0.95
