@@ -13,28 +13,28 @@ module sequencer_tb;
     // Tester pattern
     // -------------------------------------------------------------------------
 
-    localparam real HALF_NS         = 25.0;        // 20 MHz
-    localparam real TONE_DBM        = -25.0;
-    localparam real TONE_WAIT_NS    = 200.0;
-    localparam real ZERO_SETTLE_NS  = 150.0;
-    localparam real THRESHOLD       = 10e-3;
-    localparam int  RESET_CYCLES    = 8;
-    localparam int  HOLD_CYCLES     = 4;
-    localparam int  EDGE_LIMIT      = 32;
-    localparam int  WATCHDOG_CYCLES = 4000;
+    localparam real HALF_NS          = 25.0;        // 20 MHz
+    localparam real TONE_DBM         = -25.0;
+    localparam real TONE_WAIT_NS     = 200.0;
+    localparam real ZERO_SETTLE_NS   = 150.0;
+    localparam real THRESHOLD        = 10e-3;
+    localparam int  RESET_CYCLES     = 8;
+    localparam int  HOLD_CYCLES      = 4;
+    localparam int  EDGE_LIMIT       = 32;
+    localparam int  WATCHDOG_CYCLES  = 4000;
 
-    // Falling edges after the release; a strobe in clock cycle k is decided
-    // at falling edge k
-    localparam int  TONE_REQ_EDGE   = 6;
-    localparam int  DONE_EDGE       = 13;
-    localparam int  QUIET_FIRST     = 3;
-    localparam int  TONE_FIRST      = 9;
+    // Falling edges after the release. A strobe in clock cycle k is decided
+    // at falling edge k.
+    localparam int  TONE_REQ_EDGE    = 6;
+    localparam int  DONE_EDGE        = 13;
+    localparam int  QUIET_FIRST      = 3;
+    localparam int  TONE_FIRST       = 9;
     localparam int  AZ_TONE_REQ_EDGE = 12;
-    localparam int  AZ_DONE_EDGE    = 19;
-    localparam int  ZERO_FIRST      = 2;
-    localparam int  AZ_TONE_FIRST   = 15;
-    localparam int  STROBES         = 4;
-    localparam int  ZERO_STROBES    = 6;
+    localparam int  AZ_DONE_EDGE     = 19;
+    localparam int  ZERO_FIRST       = 2;
+    localparam int  AZ_TONE_FIRST    = 15;
+    localparam int  STROBES          = 4;
+    localparam int  ZERO_STROBES     = 6;
 
     localparam logic [5:0] MID_SCALE = 6'b100000;
 
@@ -42,11 +42,11 @@ module sequencer_tb;
     // Part
     // -------------------------------------------------------------------------
 
-    localparam real LOW_GAIN_DB     = 8.0;
-    localparam real UPSET_V         = 50e-3;
-    localparam real LSB_LOW         = 0.26e-3;
-    localparam real LSB_MID         = 0.30e-3;
-    localparam real LSB_HIGH        = 0.40e-3;
+    localparam real LOW_GAIN_DB      = 8.0;
+    localparam real UPSET_V          = 50e-3;
+    localparam real LSB_LOW          = 0.26e-3;
+    localparam real LSB_MID          = 0.30e-3;
+    localparam real LSB_HIGH         = 0.40e-3;
 
     typedef enum {TONE_IN_PAUSE, TONE_NEVER, TONE_LATE, TONE_EARLY} tone_plan_t;
     typedef enum {DEFAULT_SEQUENCE, AUTO_ZEROED} sequence_t;
