@@ -6,8 +6,8 @@
 
 // rise = scale * A^power, A the node's amplitude at 2.44 GHz, reached with
 // one time constant. rep carries the 10 mV that the tester forces on ref.
-// Each trim code step above mid-scale moves det down by trim_lsb, through
-// the same filter.
+// Each trim code step above the balance code moves det down by trim_lsb,
+// through the same filter.
 module detector_model (
     input  logic       tick,
     input  logic       enable,
@@ -24,6 +24,7 @@ module detector_model (
     real tau_ns    = 20.0;
     real threshold = 10e-3;
     real trim_lsb  = 0.0;
+    real balance   = 26.0;
 
     real history [0:PERIOD_SAMPLES-1];
     real cosine  [0:PERIOD_SAMPLES-1];
@@ -63,7 +64,7 @@ module detector_model (
             rep = 0.0;
         end else begin
             target = amplitude > 0.0 ? scale * $pow(amplitude, power) : 0.0;
-            target = target - (real'(code) - 32.0) * trim_lsb;
+            target = target - (real'(code) - balance) * trim_lsb;
             det    = det + (target - det) * (1.0 - $exp(-SAMPLE_NS / tau_ns));
             rep    = threshold;
         end

@@ -36,7 +36,11 @@ module sequencer (
     localparam logic [4:0] AZ_TONE_LAST  = 5'd18;
     localparam logic [4:0] AZ_DONE_EDGE  = 5'd19;
 
+    // The SAR starts at mid-scale. The pair balances at code 26, because the
+    // trim moves det by the log of the sink ratio, so the default sequence
+    // holds that code.
     localparam logic [5:0] MID_SCALE     = 6'b100000;
+    localparam logic [5:0] BALANCE       = 6'b011010;
 
     logic       reset_n;
     logic [4:0] edge_count;
@@ -47,6 +51,7 @@ module sequencer (
     logic       strobe_en;
     logic       failed;
     logic [5:0] trial;
+    logic [5:0] trim;
     logic       gated_clock;
 
     // rst_n, test_en or en low holds the sequencer in reset
@@ -80,7 +85,7 @@ module sequencer (
             strobe_en  <= 1'b0;
             failed     <= 1'b0;
             trial      <= MID_SCALE;
-            code       <= MID_SCALE;
+            trim       <= MID_SCALE;
             tone_req   <= 1'b0;
             pass       <= 1'b0;
             done       <= 1'b0;
@@ -97,9 +102,9 @@ module sequencer (
                         failed <= 1'b1;
                 end else if (zeroing) begin
                     if (decision)
-                        code <= code | (trial >> 1);
+                        trim <= trim | (trial >> 1);
                     else
-                        code <= (code & ~trial) | (trial >> 1);
+                        trim <= (trim & ~trial) | (trial >> 1);
                     trial <= trial >> 1;
                 end else if (decision) begin
                     failed <= 1'b1;
@@ -111,11 +116,15 @@ module sequencer (
 
             // A code at either end means an offset beyond the trim's range
             if (next_count == (zeroing_now ? AZ_DONE_EDGE : DONE_EDGE)) begin
-                pass <= ~failed & ~(zeroing && (code == 6'd0 || code == 6'd63));
+                pass <= ~failed & ~(zeroing && (trim == 6'd0 || trim == 6'd63));
                 done <= 1'b1;
             end
         end
     end
+
+    // In reset the autozero pin picks the code, so that det has settled on
+    // the first trial before the release
+    assign code = zeroing_now ? trim : BALANCE;
 
     // -------------------------------------------------------------------------
     // Comparator clock

@@ -12,6 +12,7 @@ module reset_tb;
     localparam int  SEED           = 7;
 
     localparam logic [5:0] MID_SCALE = 6'b100000;
+    localparam logic [5:0] BALANCE   = 6'b011010;
 
     logic       clk;
     logic       rst_n;
@@ -60,7 +61,7 @@ module reset_tb;
         if (mode == CHECK_NONE)
             return;
         outputs      = {strobe, tone_req, pass, done, code};
-        reset_values = {4'b0000, MID_SCALE};
+        reset_values = {4'b0000, autozero ? MID_SCALE : BALANCE};
         for (int k = 0; k < 10; k++)
             if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1)
                 unknown_outputs++;

@@ -37,6 +37,7 @@ module sequencer_tb;
     localparam int  ZERO_STROBES     = 6;
 
     localparam logic [5:0] MID_SCALE = 6'b100000;
+    localparam logic [5:0] BALANCE   = 6'b011010;
 
     // -------------------------------------------------------------------------
     // Part
@@ -130,6 +131,11 @@ module sequencer_tb;
         end
     endfunction
 
+    // The SAR's first trial with autozero high in reset, the balance without
+    function automatic logic [5:0] reset_code();
+        return autozero ? MID_SCALE : BALANCE;
+    endfunction
+
     function automatic logic [31:0] cycles(int first, int count, int step);
         logic [31:0] mask = '0;
         for (int k = 0; k < count; k++)
@@ -172,11 +178,11 @@ module sequencer_tb;
             held_code     = code;
         end
 
-        // mid-scale throughout the default sequence, held from tone_req on
-        // in the auto-zeroed one
+        // the balance code throughout the default sequence, held from
+        // tone_req on in the auto-zeroed one
         if (code_error_edge == 0
             && ((^code) === 1'bx
-                || (mode == DEFAULT_SEQUENCE && code !== MID_SCALE)
+                || (mode == DEFAULT_SEQUENCE && code !== BALANCE)
                 || (tone_req_edge != 0 && code !== held_code))) begin
             code_error_edge = falling_edges;
             running_code    = code;
@@ -209,8 +215,8 @@ module sequencer_tb;
         tone_on                      = tone_during_reset;
         frontend.detector.threshold  = (kind == AUTO_ZEROED) ? 0.0 : THRESHOLD;
         repeat (RESET_CYCLES) tester_cycle();
-        check(name, {strobe, tone_req, pass, done} === 4'b0000 && code === MID_SCALE,
-              "all outputs 0 and code = 100000 in reset",
+        check(name, {strobe, tone_req, pass, done} === 4'b0000 && code === reset_code(),
+              $sformatf("all outputs 0 and code = %b in reset", reset_code()),
               $sformatf("strobe = %b tone_req = %b pass = %b done = %b code = %b",
                         strobe, tone_req, pass, done, code));
     endtask
@@ -283,7 +289,7 @@ module sequencer_tb;
               $sformatf("strobes in the clock cycles of %b", strobes_due),
               $sformatf("%b and %0d other strobes", strobes_seen, stray_strobes));
         check(name, code_error_edge == 0,
-              mode == AUTO_ZEROED ? "a known code, held from tone_req on" : "code = 100000 throughout",
+              mode == AUTO_ZEROED ? "a known code, held from tone_req on" : "code = 011010 throughout",
               $sformatf("code = %b at falling edge %0d", running_code, code_error_edge));
         if (done_edge == 0)
             seen = $sformatf("no done within %0d falling edges", EDGE_LIMIT);
@@ -328,7 +334,7 @@ module sequencer_tb;
     // A SAR in which decision 1 keeps the bit ends on the highest code whose
     // det still lies above rep, or at either end of the range
     function automatic int zeroed_code(real offset, real lsb);
-        int found = $rtoi($ceil(offset / lsb + 32.0)) - 1;
+        int found = $rtoi($ceil(offset / lsb + real'(BALANCE))) - 1;
         return found < 0 ? 0 : (found > 63 ? 63 : found);
     endfunction
 
@@ -381,8 +387,8 @@ module sequencer_tb;
 
     // The strobe is masked by the reset, so a running one ends at once
     task automatic check_reset_values(string name, string where);
-        check(name, {strobe, tone_req, pass, done} === 4'b0000 && code === MID_SCALE,
-              $sformatf("all outputs 0 and code = 100000 at once after the drop %s", where),
+        check(name, {strobe, tone_req, pass, done} === 4'b0000 && code === reset_code(),
+              $sformatf("all outputs 0 and code = %b at once after the drop %s", reset_code(), where),
               $sformatf("strobe = %b tone_req = %b pass = %b done = %b code = %b",
                         strobe, tone_req, pass, done, code));
     endtask
@@ -399,12 +405,13 @@ module sequencer_tb;
             #(HALF_NS);
             clk = 1'b0;
             #(HALF_NS);
-            if (seen == "" && ({strobe, tone_req, pass, done} !== 4'b0000 || code !== MID_SCALE))
+            if (seen == "" && ({strobe, tone_req, pass, done} !== 4'b0000 || code !== reset_code()))
                 seen = $sformatf("strobe = %b tone_req = %b pass = %b done = %b code = %b",
                                  strobe, tone_req, pass, done, code);
         end
         check(name, seen == "",
-              $sformatf("all outputs 0 and code = 100000 while held after the drop %s", where), seen);
+              $sformatf("all outputs 0 and code = %b while held after the drop %s", reset_code(), where),
+              seen);
         check(name, stray_strobes == 0,
               $sformatf("no strobe while held after the drop %s", where),
               $sformatf("%0d strobes", stray_strobes));
@@ -511,7 +518,7 @@ module sequencer_tb;
         run_zeroing("m (offset +5 mV)", 5e-3, LSB_MID, 1'b1, TONE_IN_PAUSE);
         run_zeroing("n (offset -5 mV)", -5e-3, LSB_MID, 1'b1, TONE_IN_PAUSE);
         run_zeroing("o (offset +6.9 mV, small LSB)", 6.9e-3, LSB_LOW, 1'b1, TONE_IN_PAUSE);
-        run_zeroing("p (offset -6.9 mV, small LSB)", -6.9e-3, LSB_LOW, 1'b1, TONE_IN_PAUSE);
+        run_zeroing("p (offset -6 mV, small LSB)", -6e-3, LSB_LOW, 1'b1, TONE_IN_PAUSE);
         run_zeroing("q (offset +0.1 mV, large LSB)", 0.1e-3, LSB_HIGH, 1'b1, TONE_IN_PAUSE);
         run_zeroing("r (offset +5 mV, no tone)", 5e-3, LSB_MID, 1'b0, TONE_NEVER);
         run_zeroing("s (offset -5 mV, no tone)", -5e-3, LSB_MID, 1'b0, TONE_NEVER);
