@@ -75,11 +75,11 @@ test: all layout rules
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# the whole front end at the typical corner, figures only
+# the whole front end at the typical corner, figures only, one signoff sim
+# call that spreads the benches over the cores
 typical: all layout
-	@for bench in ac noise iip3 chain stability startup testmode testquiet; do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	signoff sim $(CONFIG) ac noise iip3 chain stability startup testmode testquiet \
+	  autotone autoquiet zeroing powerdown wakeup --corner tt --samples 0
 
 # -----------------------------------------------------------------------------
 # Design-review runs, outside CI
@@ -93,6 +93,7 @@ SPREAD   := -30,-31,-32,-33,-34,-35,-36
 PATCHED  := tests/patched.sh
 
 .PHONY: review crossings tripgain tripspread mismatch entry iip3levels slips startup-faults \
+        vddstep offset \
         model-records curves sheet
 
 # runs that no row judges, at every corner
@@ -132,6 +133,18 @@ tripspread: all layout
 mismatch: all layout
 	signoff sim $(CONFIG) testmode testquiet --corner ss_hot,ff_cold --samples 20 $(VIEW) \
 	  --out $(REVIEW)/mismatch
+
+# The threshold against a 5 mV vdd step after the reading of ref, in both
+# sequences, with a tone near the default sequence's trip. The flags are the
+# record, so a row that the low tone misses does not stop the run.
+VDDSTEP_TONE := -33
+vddstep: all layout
+	-signoff sim $(CONFIG) testmode autotone --corner tt --samples 0 \
+	  --at vdd_step=0,5m --at tone_dbm=$(VDDSTEP_TONE) --out $(REVIEW)/vddstep
+
+# the comparator's trip point behind the detector's filters, 20 samples
+offset: all layout
+	signoff sim $(CONFIG) trip --corner tt --samples 20 --out $(REVIEW)/offset
 
 # ref settling after test_en rises from normal operation
 entry: all layout
