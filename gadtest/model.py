@@ -267,7 +267,7 @@ rclk    clk_src clk     50
 vrst    rst_n   0       0
 vtest   test_en 0       0
 vauto   autozero 0      0
-vpower  en      0       {vdd}
+vpower  en      0       {{vdd}}
 rmeter  ref     meter   100
 cmeter  meter   0       50p
 

@@ -193,3 +193,19 @@ def test_model_runs_from_a_relative_folder(tmp_path, monkeypatch):
     folder.mkdir()
     image = model.build_model(folder, ROOT)
     assert "gain_db" in model.model_run(folder, image, KNOWN, "gain", -30.0)
+
+
+# -----------------------------------------------------------------------------
+# Decks of the block runs
+# -----------------------------------------------------------------------------
+
+def test_block_decks_are_written_with_the_corner_supply():
+    includes = ".include header.spice\n"
+    decks = [model.core_deck(includes, 0.01),
+             model.buffer_deck(includes, 0.6, 50 + 10j, 0.1),
+             model.detector_deck(includes, 1.1, 50 + 10j, 0.05, 0.1),
+             model.frontend_deck(includes, 0.01)]
+    for text in decks:
+        assert "{vdd}" in text
+        assert "{{" not in text
+    assert "vpower  en      0       {vdd}" in decks[-1]

@@ -24,12 +24,29 @@ coils are pi models of a published spiral and sit outside the drawn core.
  rfin --[Lg 5.4 nH]--+ lna: DC block, M1 + M2 cascode ----- out --+--> buffer ----> rfout (200 fF)
                      |      de-Q rppd, damped decoupling     |    |
        src --[Ls 0.65 nH]-- vss          vdd --[Ld 6.05 nH]--+    +--> detector follower -- rhigh/cmim --> det --+
-                                                                                                              |
- bias: constant-gm loop (vbias, vbuf), Vgs/R loop (vdet)     tester <--> ref -- replica -- rhigh/cmim --> rep --+
-                                                                                                              v
- clk, rst_n, test_en ---------------------------------> sequencer (d_cosim) <--- decision --- StrongARM comparator
-                                                          strobe, tone_req, pass, done
+                                                                         sink + 6-bit trim DAC               |
+ en --> bias: constant-gm loop (vbias, vbuf), Vgs/R loop (vdet)  tester <--> ref -- replica -- rhigh/cmim --> rep --+
+        all three off with en low                                          sink + fixed leg                  v
+ clk, rst_n, test_en, autozero, en ---------------> sequencer (d_cosim) <--- decision --- StrongARM comparator
+                                                      strobe, code[5:0], tone_req, pass, done (kit cells)
 ```
+
+The pins of the macro are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| `rfin` | input | 50 ohm antenna through the gate coil |
+| `rfout` | output | buffer output into the 200 fF mixer input |
+| `en` | input | high turns the macro on; low holds both bias loops at zero current and the sequencer in reset |
+| `test_en` | input | high enables the detector's sinks and the sequencer |
+| `rst_n` | input | low holds the sequencer in reset |
+| `autozero` | input | high through reset selects the auto-zeroed sequence |
+| `clk` | input | tester clock, 20 MHz, stopped in the tone pause |
+| `ref` | inout | replica level, read and then forced by the tester |
+| `tone_req` | output | the tester stops `clk` and starts the tone |
+| `pass` | output | result, valid with `done` |
+| `done` | output | end of the sequence |
+| `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
 ## 2. Results
 
