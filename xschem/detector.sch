@@ -325,10 +325,10 @@ C {lab_pin.sym} 620 790 0 0 {name=l108a sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 820 0 0 {name=l108b sig_type=std_logic lab=code1_b}
 C {lab_pin.sym} 620 850 0 0 {name=l108c sig_type=std_logic lab=dac1}
 C {lab_pin.sym} 620 820 0 0 {name=l108d sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MU1[1:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MU1
 l=32.3u
-w=0.3u
-ng=1
+w=0.6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -381,10 +381,10 @@ C {lab_pin.sym} 1020 790 0 0 {name=l113a sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 820 0 0 {name=l113b sig_type=std_logic lab=code2_b}
 C {lab_pin.sym} 1020 850 0 0 {name=l113c sig_type=std_logic lab=dac2}
 C {lab_pin.sym} 1020 820 0 0 {name=l113d sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MU2[3:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MU2
 l=32.3u
-w=0.3u
-ng=1
+w=1.2u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -437,10 +437,10 @@ C {lab_pin.sym} 1420 790 0 0 {name=l118a sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 820 0 0 {name=l118b sig_type=std_logic lab=code3_b}
 C {lab_pin.sym} 1420 850 0 0 {name=l118c sig_type=std_logic lab=dac3}
 C {lab_pin.sym} 1420 820 0 0 {name=l118d sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MU3[7:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MU3
 l=32.3u
-w=0.3u
-ng=1
+w=2.4u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -493,10 +493,10 @@ C {lab_pin.sym} 1820 790 0 0 {name=l123a sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 820 0 0 {name=l123b sig_type=std_logic lab=code4_b}
 C {lab_pin.sym} 1820 850 0 0 {name=l123c sig_type=std_logic lab=dac4}
 C {lab_pin.sym} 1820 820 0 0 {name=l123d sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MU4[15:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MU4
 l=32.3u
-w=0.3u
-ng=1
+w=4.8u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -549,10 +549,10 @@ C {lab_pin.sym} 2220 790 0 0 {name=l128a sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2180 820 0 0 {name=l128b sig_type=std_logic lab=code5_b}
 C {lab_pin.sym} 2220 850 0 0 {name=l128c sig_type=std_logic lab=dac5}
 C {lab_pin.sym} 2220 820 0 0 {name=l128d sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MU5[31:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MU5
 l=32.3u
-w=0.3u
-ng=1
+w=9.6u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -564,8 +564,10 @@ T {32 units} 2040 1040 0 0 0.2 0.2 {}
 T {Steering switches are 0.25 um wide per unit
 in fingers of 0.25 um, so every leg sees the
 same drop and its units the same Vds} 40 1120 0 0 0.2 0.2 {}
-T {Unit 0.3 um / 32.3 um. 9.7 um2 keeps each unit
-within about 1%, so the MSB step stays monotonic.
+T {Unit finger 0.3 um / 32.3 um. 9.7 um2 keeps each
+unit within about 1%, so the MSB step stays monotonic.
+Each leg is one device of 2^k such fingers, whose
+mismatch draw carries the leg's whole area.
 The span of 2.05 in current gives the range at
 -40 C and the mean LSB at 85 C} 40 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 820 0 0 {name=MS6
@@ -579,10 +581,10 @@ C {lab_pin.sym} 2520 790 0 0 {name=l130a sig_type=std_logic lab=ref}
 C {lab_pin.sym} 2480 820 0 0 {name=l130b sig_type=std_logic lab=en}
 C {lab_pin.sym} 2520 850 0 0 {name=l130c sig_type=std_logic lab=fix_rep}
 C {lab_pin.sym} 2520 820 0 0 {name=l130d sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1000 0 0 {name=MR[25:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1000 0 0 {name=MR
 l=32.3u
-w=0.3u
-ng=1
+w=7.8u
+ng=26
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
