@@ -7,8 +7,8 @@
 .subckt sequencer_cosim clk rst_n test_en en autozero decision strobe tone_req pass done
 +                       code0 code1 code2 code3 code4 code5 vdd vss
 
-* inputs, switching at half of the supply pins
-bhalf  half  0  v = 0.5*(v(vdd) + v(vss))
+* inputs, switching at half of the nominal supply
+bhalf  half  0  v = 0.5*vdd
 ain    [%vd(clk half) %vd(rst_n half) %vd(test_en half) %vd(en half) %vd(autozero half)
 +       %vd(decision half)]
 +      [clk_d rst_n_d test_en_d en_d autozero_d decision_d] seq_in
@@ -18,19 +18,22 @@ ain    [%vd(clk half) %vd(rst_n half) %vd(test_en half) %vd(en half) %vd(autozer
 aseq   [clk_d rst_n_d test_en_d en_d autozero_d decision_d]
 +      [strobe_d tone_req_d pass_d done_d code5_d code4_d code3_d code2_d code1_d code0_d] seq_rtl
 
-* logic levels between the supply pins, into the kit cells only
+* Logic levels at the nominal supply, into the kit cells only. Sources that
+* read the vdd node here made the solver's factorisation of every transient
+* about three times slower, so they take the vdd parameter; the kit cells
+* behind them run from the vdd pin.
 aout   [strobe_d tone_req_d pass_d done_d code5_d code4_d code3_d code2_d code1_d code0_d]
 +      [strobe_u tone_req_u pass_u done_u code5_u code4_u code3_u code2_u code1_u code0_u] seq_out
-bstb   strobe_l    vss  v = v(strobe_u)*v(vdd, vss)
-btone  tone_req_l  vss  v = v(tone_req_u)*v(vdd, vss)
-bpass  pass_l      vss  v = v(pass_u)*v(vdd, vss)
-bdone  done_l      vss  v = v(done_u)*v(vdd, vss)
-bcode0 code0_l     vss  v = v(code0_u)*v(vdd, vss)
-bcode1 code1_l     vss  v = v(code1_u)*v(vdd, vss)
-bcode2 code2_l     vss  v = v(code2_u)*v(vdd, vss)
-bcode3 code3_l     vss  v = v(code3_u)*v(vdd, vss)
-bcode4 code4_l     vss  v = v(code4_u)*v(vdd, vss)
-bcode5 code5_l     vss  v = v(code5_u)*v(vdd, vss)
+bstb   strobe_l    vss  v = v(strobe_u)*vdd
+btone  tone_req_l  vss  v = v(tone_req_u)*vdd
+bpass  pass_l      vss  v = v(pass_u)*vdd
+bdone  done_l      vss  v = v(done_u)*vdd
+bcode0 code0_l     vss  v = v(code0_u)*vdd
+bcode1 code1_l     vss  v = v(code1_u)*vdd
+bcode2 code2_l     vss  v = v(code2_u)*vdd
+bcode3 code3_l     vss  v = v(code3_u)*vdd
+bcode4 code4_l     vss  v = v(code4_u)*vdd
+bcode5 code5_l     vss  v = v(code5_u)*vdd
 
 * comparator clock, pins and trim code through the kit's cells
 xstb   strobe    strobe_l    vdd  vss  sg13g2_buf_2

@@ -15,7 +15,14 @@ CW source check the gain. A source-follower peak detector on the amplifier's
 output node is compared with a matched replica that has no RF input. The
 tester reads the replica's level on `ref` and forces it 10 mV higher, and a
 StrongARM comparator, clocked by a synthesised test sequencer, decides first
-with no tone and then with a -25 dBm tone, and latches a pass flag.
+with no tone and then with a -25 dBm tone, and latches a pass flag. A second,
+auto-zeroed sequence first trims the detector onto the replica with a 6-bit
+current DAC, which removes the pair's and the comparator's offsets and any
+supply drift up to the last zeroing strobe.
+
+The input `en` turns the whole macro off. With `en` low the macro draws at
+most 0.15 uA at every corner, and it is awake 1.52 us after `en` rises at
+the slowest corner.
 
 The macro holds five analog blocks and the sequencer. Three coils are pi
 models of a published spiral and sit outside the drawn core.
@@ -25,9 +32,9 @@ models of a published spiral and sit outside the drawn core.
 | Amplifier core | `lna` | cascode M1 and M2, DC block, gate and cascode feeds, de-Q rppd, damped vdd decoupling | drawn, extracted |
 | Bias | `bias` | constant-gm loop for the amplifier and buffer, Vgs/R loop for the detector | drawn, extracted |
 | Output buffer | `buffer` | NMOS follower and sink into 200 fF | drawn, extracted |
-| Detector | `detector` | detector and replica followers with rhigh and cap_cmim filters | schematic |
+| Detector | `detector` | detector and replica followers with rhigh and cap_cmim filters, 6-bit trim DAC on the detector's sink | schematic |
 | Comparator | `comparator` | StrongARM latch with an SR latch | schematic |
-| Sequencer | `sequencer` | test sequence, kit clock gate for the strobe | RTL in d_cosim, routed on sg13g2_stdcell |
+| Sequencer | `sequencer` | both test sequences and the trim register, kit clock gate for the strobe, outputs through kit cells | RTL in d_cosim, routed on sg13g2_stdcell |
 
 ## 2. Pins
 
@@ -39,14 +46,21 @@ are at tt unless a range is given.
 | `rfin` | input | RF | AC coupled inside the core | 50 ohm antenna through the gate coil |
 | `rfout` | output | RF | 0.560 V DC at tt | 200 fF mixer input |
 | `clk` | input | CMOS | 0 to vdd | tester clock, 20 MHz, stopped during the tone pause |
+| `en` | input | CMOS | 0 to vdd | high turns the macro on; low holds both bias loops at zero current and the sequencer in reset |
 | `rst_n` | input | CMOS | 0 to vdd | tester; low holds the sequencer in reset |
 | `test_en` | input | CMOS | 0 to vdd | tester; high enables the detector's sinks and the sequencer |
+| `autozero` | input | CMOS | 0 to vdd | tester; high through reset selects the auto-zeroed sequence, sampled at the first falling edge of `clk` after the release |
 | `ref` | inout | analog | in test mode 0.680 V (ss_cold) to 0.987 V (ff_cold), read then forced 10 mV higher | tester meter and force channel, 100 ohm and 50 pF |
 | `tone_req` | output | CMOS | 0 to vdd | tester |
 | `pass` | output | CMOS | 0 to vdd | tester |
 | `done` | output | CMOS | 0 to vdd | tester |
 | `vdd` | supply | | 1.08 to 1.32 V | 1 nH and 0.5 ohm lead in every bench |
 | `vss` | supply | | 0 V | |
+
+The tester's pins reach the sequencer through 50 ohm with 1 ns edges in
+every test bench, and the sequencer's outputs leave through the kit's
+standard cells (`sg13g2_buf_2` for the comparator's strobe, `sg13g2_buf_4`
+for the pins, `sg13g2_buf_1` for each trim bit), powered from vdd.
 
 The level of `rfout` is its mean over the model bench's transient of the
 whole front end at tt (`rfout_dc_v`, extracted core), and that of `ref` is
@@ -123,6 +137,37 @@ source added inside the macro. The test path draws almost nothing with
 | ss_cold | 2.089 | 0.788 | 0.133 | 0.001 | 0.000 | 3.012 | 3.26 |
 | ff_cold | 5.321 | 1.956 | 0.245 | 0.001 | 0.000 | 7.524 | 9.96 |
 
+### 4.2 Power-down and wake-up
+
+With `en` low both bias loops are held at zero current: their mirror gates
+are pulled to the rails, their start-up branches are off, and `vbias`,
+`vbuf` and `vdet` are pulled to vss, so that M1, the buffer's sink and the
+detector's sinks carry no current whatever `test_en` is. The sequencer is
+held in reset. When `en` rises each loop leaves its zero state through its
+own start-up branch. The wake-up is set by M1's gate, which charges through
+the rppd gate feed into the DC block.
+
+The table below gives the supply current with `en` low, read from a
+transient after the charging currents have died away, and the wake-up from
+`en` rising with the supply already up. The wake-up is the time after which
+the amplifier's and the buffer's currents stay within 2% of their final
+values and both loops have reached 90% of theirs. The amplifier's current is
+read in its load coil, the buffer's from its device currents. All figures
+are from the whole `signoff run` on the extracted core, without RF.
+
+| Corner | Supply current, `en` low (uA) | With `test_en` high (uA) | Wake-up (us) | Amplifier within 2% (us) | Buffer within 2% (us) | Constant-gm loop start (us) | Vgs/R loop start (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.124 | 0.076 | 1.12 | 1.12 | 0.10 | 0.059 | 0.055 |
+| ss_hot | 0.148 | 0.094 | 1.42 | 1.42 | 0.19 | 0.106 | 0.094 |
+| ss_cold | 0.074 | 0.033 | 1.52 | 1.52 | 0.20 | 0.124 | 0.083 |
+| ff_cold | 0.106 | 0.068 | 0.89 | 0.89 | 0.10 | 0.035 | 0.031 |
+
+The limits are 1 uA and 2 us. At the fast and hot crossing of the ranges
+(fast process, 85 C, 1.08 V), run once outside CI, the supply current with
+`en` low is 1.36 uA, over the 1 uA target: M1, whose cascode stays on with
+its gate fed from vdd, leaks 0.73 uA there. That crossing is listed in
+section 11.
+
 ## 5. Coils
 
 Every coil is a lumped pi model held outside the drawn core: series Ls, Rs
@@ -141,14 +186,15 @@ L = Im(-1/Y12)/w and Q = -Im(Y11)/Re(Y11) by `make coil`.
 
 ## 6. Test mode
 
-### 6.1 Pattern
+### 6.1 Default sequence
 
-The tester needs DC pins, a clock and one CW source at 2.44 GHz.
+The tester needs DC pins, a clock and one CW source at 2.44 GHz. Hold `en`
+high and `autozero` low.
 
-1. Hold `rst_n` low and raise `test_en`. Coming from normal operation, `ref`
-   has drifted high on the tester's channel and needs up to 1.75 us to
-   settle within 0.5 mV (ss_cold, 100 ohm and 50 pF channel, `make entry`).
-   Wait 4 us before reading `ref`.
+1. Hold `rst_n` low with `clk` low and raise `test_en`. Coming from normal
+   operation, `ref` has drifted high on the tester's channel and needs up to
+   1.75 us to settle within 0.5 mV (ss_cold, 100 ohm and 50 pF channel,
+   `make entry`). Wait 4 us before reading `ref`.
 2. Read `ref` and force it 10 mV above the reading.
 3. Release `rst_n` and run `clk` at 20 MHz.
 4. When `tone_req` rises, stop `clk`, start the -25 dBm tone into `rfin`,
@@ -157,7 +203,8 @@ The tester needs DC pins, a clock and one CW source at 2.44 GHz.
 
 The sequencer counts falling edges of `clk` after the release of `rst_n`, as
 the table below shows. A strobe is one high phase of `clk` passed by the kit's
-latch clock gate, and its decision is taken at the next falling edge.
+latch clock gate, and its decision is taken at the next falling edge. The
+trim code is held at 011010, where the detector and the replica balance.
 
 | Step | Falling edges | What happens |
 |---|---|---|
@@ -166,12 +213,100 @@ latch clock gate, and its decision is taken at the next falling edge.
 | Tone | 7 to 12 | two idle cycles, then strobes in cycles 9 to 12; any decision of 0 clears the pass condition |
 | Done | 13 | `pass` is latched and `done` rises; both hold until reset |
 
-`rst_n` or `test_en` low resets `tone_req`, `pass` and `done` at once. A
-strobe under way when reset arrives with `clk` high ends at the next falling
-edge of `clk`, because the clock gate's latch holds while `clk` is high; the
-comparator's decision is then ignored.
+`en`, `rst_n` or `test_en` low resets `tone_req`, `pass` and `done` at once.
+The reset also masks the clock gate's output, so a strobe under way when
+reset arrives ends at once; its decision is ignored.
 
-### 6.2 Trip gain
+### 6.2 Auto-zeroed sequence
+
+With `autozero` high through reset the sequencer first trims the detector
+onto the replica. The detector's sink carries a binary-weighted current DAC
+from the same mirror, and the replica's sink a fixed leg of 26 units, so that
+the pair balances at code 26 (011010). A set bit adds sink current, which
+pulls `det` down. The pattern differs from the default sequence in the force
+and the number of clock cycles before the pause.
+
+1. Hold `rst_n` low with `clk` low, raise `test_en` and `autozero`, and wait
+   4 us as in the default sequence.
+2. Read `ref` and force it at the reading itself.
+3. Release `rst_n` and run `clk` at 20 MHz.
+4. When `tone_req` rises, stop `clk`, raise the force on `ref` by 10 mV, start
+   the -25 dBm tone, wait 170 ns or more after the tone and restart `clk`.
+5. When `done` rises, read `pass`.
+
+Each zeroing step takes two clock cycles. A trial code set at a falling edge
+is strobed in the high phase after the next falling edge, 75 ns later, and
+the decision at the end of that strobe keeps or clears the bit and sets the
+next trial bit.
+
+| Step | Falling edges | What happens |
+|---|---|---|
+| Reset | | the code is 100000, the first trial |
+| Zero | 1 to 12 | strobes in cycles 2, 4, 6, 8, 10 and 12, MSB first; a decision of 1 (`det` above `rep`) keeps the bit |
+| Tone request | 12 | the code is held, `tone_req` rises |
+| Tone | 13 to 18 | two idle cycles, then strobes in cycles 15 to 18; any decision of 0 clears the pass condition |
+| Done | 19 | `pass` is latched and `done` rises |
+
+A code that ends at 0 or 63, which every zeroing decision being equal gives,
+means an offset beyond the trim's range, and the pass condition is cleared.
+`autozero` is sampled at the first falling edge after the release and
+ignored from then on.
+
+The trim's transfer was measured with the code pins driven from DC sources
+(design bench `dactrim`, one run at each corner, detector and comparator from
+their schematics). The range is set at -40 C and the LSB at 85 C, because a
+sink change moves `det` by the log of the current ratio and the thermal
+voltage grows by 1.54 times over the range.
+
+| Corner | `det` - `rep` at code 0 and 63 (mV) | Mean LSB (mV) | LSB at the balance (mV) | Largest step (mV) |
+|---|---|---|---|---|
+| tt | +10.46, -10.32 | 0.330 | 0.336 | 0.469 |
+| ss_hot | +12.41, -12.00 | 0.387 | 0.395 | 0.563 |
+| ss_cold | +9.63, -9.03 | 0.296 | 0.301 | 0.441 |
+| ff_cold | +8.36, -8.40 | 0.266 | 0.271 | 0.370 |
+
+The largest steps lie near code 0, where the sink current is smallest. The
+residual that the zeroing leaves is measured by the `zeroing` bench on the
+detector, the comparator, the bias and the sequencer with no RF: `det` minus
+`rep` is sampled before each zeroing strobe, the comparator's trip point is
+bracketed by the decisions, and the residual is the distance from the final
+level to the farther end of that bracket.
+
+| Corner | Residual (mV) | Final code | Residual with vdd stepped 5 mV after the reading (mV) |
+|---|---|---|---|
+| tt | 0.329 | 26 | 0.285 |
+| ss_hot | 0.396 | 26 | 0.348 |
+| ss_cold | 0.312 | 26 | 0.258 |
+| ff_cold | 0.263 | 26 | 0.223 |
+
+The limit is 0.6 mV. Over the 20 mismatch samples at tt the residual lies
+between 0.272 and 0.377 mV with final codes from 16 to 46. The figures
+without the step and over the samples come from the whole `signoff run`, the
+stepped column from `signoff sim signoff/gadtest_lna.toml zeroing --corner
+tt,ss_hot,ss_cold,ff_cold` (the row holds the step at tt only).
+
+### 6.3 Tester requirements
+
+The table below lists what the tester must hold and what a deviation costs.
+The slopes come from the real-number model's detector law at tt (`make
+model-records`): the trip moves 1.0 dB per dB of tone, and near the 10 mV
+threshold the detector rises 2.0 mV per dB, so 1 mV of forced step moves the
+trip by 0.50 dB.
+
+| Quantity | As simulated | Effect on the trip |
+|---|---|---|
+| Tone level at `rfin`, available power into 50 ohm | -25 dBm | 1.0 dB per dB of tone error |
+| Step forced above the reading | 10 mV, 10 ns after the reading | 0.50 dB per mV of step error |
+| Wait from `test_en` rising to the reading | 4 us | a reading taken before 3.5 us can leave `ref` up to 0.5 mV off, 0.25 dB |
+| Force to release of `rst_n` | 490 ns | not simulated shorter |
+| `clk` | 20 MHz, 24 ns high phase, 1 ns edges, low at the release | a shorter high phase is not simulated |
+| Tone settled before `clk` restarts | started at the beginning of the 200 ns pause (170 ns in the auto-zeroed sequence) | `det` settles in at most 59.7 ns (ss_hot), and in 77.7 ns with the trim at code 0 |
+| Supply from the reading to the last strobe, default sequence | held | 0.89 mV of `det` - `rep` per mV of vdd, 0.45 dB |
+| Supply from the last zeroing strobe to the last strobe, auto-zeroed sequence | held | as above; drift before the last zeroing strobe is trimmed out |
+
+The vdd figures come from `make vddstep` (section 12).
+
+### 6.4 Trip gain
 
 With the -25 dBm tone the flag sets for a part whose gain at `rfout` lies
 above the trip gain in the table below. The transistor figures are from
@@ -198,7 +333,7 @@ comparator. Over 20 mismatch samples at tt the trip gain spreads from 7.2 to
 12.2 dB (mean 10.35 dB, sigma 1.23 dB, schematic, `make tripspread` in 1 dB
 tone steps). That spread is the screen's resolution.
 
-### 6.3 What the flag does not see
+### 6.5 What the flag does not see
 
 The flag reports the gain of the amplifier core at its output node, measured
 against the 10 mV step. It does not see:
@@ -279,18 +414,33 @@ slip is aimed at the transistor row `detector_rise` (design review, R17).
 ## 8. Sequencer
 
 The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). Its
-flops take the falling edge of `clk`, and the strobe is made by the kit's
-latch clock gate `sg13g2_lgcp_1`. In every transistor bench it runs in Icarus
-through d_cosim, compiled with the kit's Verilog cell models.
+flops take the falling edge of `clk`. The strobe is made by the kit's latch
+clock gate `sg13g2_lgcp_1`, whose output passes an `sg13g2_and2_1` with the
+internal reset, so that `strobe` is low from the moment `en`, `rst_n` or
+`test_en` falls. In every transistor bench it runs in Icarus through
+d_cosim, compiled with the kit's Verilog cell models, and its outputs leave
+through the kit's transistor-level cells (section 2).
 
-Its own testbench (`tb/sequencer_tb.sv`) runs it around the real-number
-model with the tt coefficients of section 7 and the tester's pattern. A
-healthy part passes; a part 8 dB low in gain, no tone, a tone that starts
-after the tone strobes, a tone on from the start, `rst_n` or `test_en`
-dropped in the middle of a sequence, and a clock held in its pause for
-100 cycles each give the right flag and `done`. The reset test
-(`tb/reset_tb.sv`) starts 24 trials from unknown or scrambled states with a
-fixed seed and fails on any unknown output after reset.
+| Port | Direction | Function |
+|---|---|---|
+| `clk`, `rst_n`, `test_en`, `en`, `autozero` | input | from the macro's pins |
+| `decision` | input | comparator output, 1 when `det` lies above `rep` |
+| `strobe` | output | comparator clock |
+| `tone_req`, `pass`, `done` | output | to the macro's pins |
+| `code[5:0]` | output | trim code of the detector; 011010 in the default sequence and in reset with `autozero` low, 100000 in reset with it high |
+
+Its own testbench (`tb/sequencer_tb.sv`) runs both sequences around the
+real-number model with the tt coefficients of section 7, read from a file
+that `make model-records` writes. A healthy part passes; a part 8 dB low in
+gain, no tone, a tone that starts after the tone strobes, a tone on from the
+start, a single strobe that decides against the rest of its phase, `rst_n`,
+`test_en` or `en` dropped in the middle of a sequence, and a clock held in
+its pause for 100 cycles each give the right flag and `done`. In the
+auto-zeroed sequence the model's comparator carries offsets of +-5 and
++-6.9 mV, which the trim cancels to within one LSB, and +-12 mV, which pins
+the code and must fail. The reset test (`tb/reset_tb.sv`) starts 24 trials
+from unknown or scrambled states with a fixed seed and fails on any unknown
+output from the moment reset is asserted.
 
 The sequencer goes through the kit's stock OpenROAD flow onto sg13g2_stdcell
 by `flow/run.sh`, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
@@ -302,10 +452,8 @@ of section 4.
 | Failed checks of the sequencer bench | 0 | 0 |
 | Unknown outputs after reset | 0 | 0 |
 | Route violations | 0 | 0 |
-| Worst setup slack (slow corner) | 14.10 ns | at least 0 |
-| Worst hold slack (fast corner) | 0.130 ns | at least 0 |
-| Cells after synthesis | 36 (770 um2) | |
-| Die | 96 x 94.5 um | |
+| Worst setup slack (slow corner) | 13.77 ns | at least 0 |
+| Worst hold slack (fast corner) | 0.131 ns | at least 0 |
 
 ## 9. Layout
 
@@ -357,25 +505,40 @@ the transistors' trip gain with the -25 dBm tone (schematic).
 
 ## 11. Not met or not checked
 
-- One `testmode` run on the extracted core takes about 200 CPU s against the
-  120 s budgeted for one run. The whole signoff run stays within its budget
-  (section 12).
+- The whole signoff run takes more CPU time than budgeted for this stage,
+  and CI more wall time (section 12). One `testmode` run on the extracted
+  core takes about 277 CPU s against the 120 s budgeted for one run.
+- The supply current with `en` low is 1.36 uA at the fast and hot crossing
+  of the ranges, over the 1 uA target (section 4.2).
+- The trip gain spread of both sequences has not been recorded with each
+  sample's own gain and 0.25 dB tone steps, so the auto-zeroed screen's
+  spread is not measured. The residual that the zeroing leaves (at most
+  0.40 mV at the corners and 0.38 mV over the samples) bounds its share of
+  the trip at about 0.2 dB through the detector's 2.0 mV per dB, an estimate
+  and not a record.
+- The comparator's kickback reaches 2.55 mV at ff_cold on the tone strobes,
+  over the 1 mV of the design review's budget; the flags stay right at every
+  corner and in every sample. The comparator's trip point behind the
+  detector's filters spreads with a sigma of 1.20 mV over 20 samples at tt
+  (`make offset`).
+- The core's fingers keep their full-length source and drain straps, which
+  load M1's drain with 254 fF of wiring (design review, R27).
 - The detector and the comparator are not drawn, and the macro is not
   assembled: no layout holds the drawn blocks, the detector, the comparator
   and the routed sequencer together, so no DRC or LVS of the whole macro was
   run.
-- The planted removal of the Vgs/R loop's start-up device still starts in
-  simulation, so that failing case does not fail; its cause is not traced
-  (design review, R9).
-- The trip gain of the nominal part lies under 11 dB at every corner, and
-  its spread over mismatch (sigma 1.23 dB) exceeds the 9 to 11 dB window, so
-  the screen passes some parts under the gain row and fails some above it.
-- The comparator's noise is not simulated (section 6.3).
+- In the default sequence the trip gain of the nominal part lies under 11 dB
+  at every corner, and its spread over mismatch (sigma 1.23 dB, recorded on
+  older sources) exceeds the 9 to 11 dB window, so the screen passes some
+  parts under the gain row and fails some above it.
+- The comparator's noise is not simulated (section 6.5).
 - The sequencer's routed timing uses the flow's one RC extraction rule set,
   not separate worst and best RC.
 - The mismatch run on the extracted core is at tt; at ss_hot and ff_cold it
-  ran once outside CI, with the drawn blocks from their schematics (design
-  review, R12).
+  ran once outside CI, with the drawn blocks from their schematics, on the
+  sources before the trim and the power-down (design review, R12).
+- The crossings of the ranges were last run on the sources before the kit's
+  clock gate, for `ac`, `noise`, `startup`, `testquiet` and `testmode` only.
 
 ## 12. Runs
 
@@ -383,15 +546,20 @@ Every figure above names the run that made it, from the list below.
 
 | Run | Command | Figures |
 |---|---|---|
-| Sign-off | `signoff run signoff/gadtest_lna.toml` | section 4 ext columns, supply current, model agreement, sequencer figures |
+| Sign-off | `signoff run signoff/gadtest_lna.toml` | section 4 ext columns, supply current, power-down and wake-up, auto-zeroed residuals, model agreement, sequencer figures |
+| Sign-off record | `make test`, kept in `doc/records/signoff-*.md` | every row of every configuration, with the commit it ran on |
 | Schematic | `make sheet` | section 4 sch columns |
 | Curves | `make curves` | section 10 |
-| Model records | `make model-records` | sections 6.2 and 7 records |
-| Trip | `make tripgain`, `make tripgain TRIPAT=ss_cold`, `make tripspread` with `VIEW=--schematic` where marked | section 6.2 |
+| Model records | `make model-records` | sections 6.3, 6.4 and 7 records |
+| Trip | `make tripgain`, `make tripgain TRIPAT=ss_cold`, `make tripspread` with `VIEW=--schematic` where marked | section 6.4 |
+| Trim transfer | `signoff sim` of the `dactrim` design bench at each corner, single runs | section 6.2 |
+| Supply step | `make vddstep` | section 6.3 |
+| Comparator offset | `make offset` | section 11 |
 | Coils | `make coil` | section 5 |
 | Test entry | `make entry` | sections 2 and 6.1 |
 | Mismatch | `make mismatch VIEW=--schematic` | section 4 |
+| Crossings | `make crossings` | sections 3 and 4.2 |
+| Rules | `make rules` | section 9 |
+| Pictures | `make plots` | section 9 |
 
-The whole signoff run took 104.6 CPU minutes; `bash .ci/run` on a clean
-clone with an empty HOME took 19 minutes 37 seconds of wall time on 8 cores and
-ended with exit 0, every configuration SIGNOFF PASS.
+@RUNTIME@
