@@ -13,7 +13,10 @@ peak detector on the amplifier's output node is compared with a matched
 replica that has no RF input. The tester reads the replica's level on `ref` and
 forces it 10 mV higher, and a StrongARM comparator, clocked by a SystemVerilog
 sequencer, decides first with no tone and then with the tester's -25 dBm tone
-and latches a pass flag.
+and latches a pass flag. An auto-zeroed sequence, selected by `autozero`,
+first trims the detector onto the replica with a 6-bit current DAC, so that
+neither the pair's and the comparator's offsets nor a supply drift before
+the tone move the threshold. The input `en` turns the whole macro off.
 
 ## 1. Block diagram
 
@@ -66,33 +69,51 @@ mixed netlist as "met on the schematic".
 | Largest S11, 2.40 to 2.48 GHz (`ac.s11_db`) | at most -8 dB | -14.56 dB | ss_cold | extracted core |
 | Noise figure at 2.44 GHz (`noise.nf_db`) | at most 4.5 dB | 3.02 dB | ss_hot | extracted core |
 | Noise figure, stretch (`noise.nf_db`) | at most 3.5 dB | 2.26 dB | tt | extracted core |
-| IIP3, tones at 2.44 and 2.48 GHz (`iip3.iip3_dbm`) | at least -12 dBm | -8.95 dBm | ss_cold | extracted core |
+| IIP3, tones at 2.44 and 2.48 GHz (`iip3.iip3_dbm`) | at least -12 dBm | -8.94 dBm | ss_cold | extracted core |
 | Supply power (`chain.power_mw`) | at most 12 mW | 7.10 mW | tt | extracted core |
 | Stability factor mu, 0.1 to 20 GHz (`stability.mu_min`) | at least 1.0 | 1.17 | ss_cold | extracted core |
 | Bias start-up (`startup.start_us`) | at most 10 us | 0.29 us | ss_cold | extracted bias |
-| Transient gain of the whole front end (`chain.gain_db`) | at least 11 dB | 16.91 dB at tt, 15.19 dB worst | ss_cold | extracted core |
-| Detector rise at -25 dBm (`testmode.rise_mv`) | at least 20 mV | 29.76 mV | ss_hot | extracted core, schematic detector |
-| Detector settling (`testmode.settle_ns`) | at most 100 ns | 56.2 ns | ss_hot | extracted core, schematic detector |
+| Transient gain of the whole front end (`chain.gain_db`) | at least 11 dB | 16.91 dB at tt, 15.18 dB worst | ss_cold | extracted core |
+| Detector rise at -25 dBm (`testmode.rise_mv`) | at least 20 mV | 30.08 mV | ss_hot | extracted core, schematic detector |
+| Detector settling (`testmode.settle_ns`) | at most 100 ns | 59.7 ns | ss_hot | extracted core, schematic detector |
 | Pass flag with the tone (`testmode.pass_flag`) | 1 | 1 at every corner | all | extracted core, schematic detector and comparator |
 | Pass flag without a tone (`testquiet.pass_flag`) | 0 | 0 at every corner | all | extracted core, schematic detector and comparator |
-| Detector rise, 20 mismatch samples | at least 20 mV | 33.12 mV | tt | extracted core, schematic detector |
+| Detector rise, 20 mismatch samples | at least 20 mV | 33.60 mV | tt | extracted core, schematic detector |
 | Pass and clear flags, 20 mismatch samples | 1 and 0 | right in every sample | tt | extracted core, schematic detector and comparator |
 | Model gain against the transistors (`model.gain_error_db`) | at most 0.5 dB | 0.030 dB | ss_hot | model against extracted core |
 | Failed checks of the sequencer bench (`logic.failures`) | 0 | 0 | | RTL and model in Icarus |
 | Unknown outputs after reset (`logic.unknown_outputs`) | 0 | 0 | | RTL in Icarus |
 | Route violations of the sequencer (`flow.route_violations`) | 0 | 0 | | routed on sg13g2_stdcell |
-| Worst setup slack (`flow.setup_slack_ns`) | at least 0 ns | 14.10 ns | slow Liberty, 5% derate | routed |
-| Worst hold slack (`flow.hold_slack_ns`) | at least 0 ns | 0.130 ns | fast Liberty, 5% derate | routed |
+| Worst setup slack (`flow.setup_slack_ns`) | at least 0 ns | 13.77 ns | slow Liberty, 5% derate | routed |
+| Worst hold slack (`flow.hold_slack_ns`) | at least 0 ns | 0.131 ns | fast Liberty, 5% derate | routed |
+
+The project's own rows stand beside the specification's in the same
+configuration and gate CI like them. The table below gives their worst
+figures from the same run.
+
+| Row | Limit | Worst | Corner | View |
+|---|---|---|---|---|
+| Pass flag, auto-zeroed sequence with the tone (`autotone.pass_flag`) | 1 | 1 at every corner | all | extracted core, schematic detector and comparator |
+| Pass flag, auto-zeroed sequence without a tone (`autoquiet.pass_flag`) | 0 | 0 at every corner | all | extracted core, schematic detector and comparator |
+| Residual after zeroing (`zeroing.residual_mv`) | at most 0.6 mV | 0.396 mV | ss_hot | extracted bias, schematic detector and comparator |
+| Residual after zeroing, 20 mismatch samples | at most 0.6 mV | 0.377 mV | tt | extracted bias, schematic detector and comparator |
+| Residual after zeroing, vdd stepped 5 mV after the reading | at most 0.6 mV | 0.285 mV | tt | extracted bias, schematic detector and comparator |
+| Supply current with `en` low (`powerdown.supply_ua`) | at most 1 uA | 0.148 uA | ss_hot | extracted core |
+| Wake-up from `en` rising (`wakeup.wake_us`) | at most 2 us | 1.52 us | ss_cold | extracted core |
 
 "Extracted core" means `lna`, `bias` and `buffer` extracted. The datasheet
 gives every row at every corner with schematic and extracted columns, each
 block's supply current, the coils, the test mode and the model.
 
-The gain screen: with the -25 dBm tone, the flag sets for a nominal part down
-to a gain at `rfout` of 9.33 to 10.66 dB over the four corners (schematic;
-9.21 dB at ss_cold extracted), and the real-number model puts it at 9.41 to
+The gain screen: with the -25 dBm tone, the default sequence's flag sets for
+a nominal part down to a gain at `rfout` of 9.33 to 10.66 dB over the four
+corners (schematic; 9.21 dB at ss_cold extracted, `make tripgain` on the
+sources before the trim), and the real-number model puts it at 9.41 to
 10.80 dB. Over 20 mismatch samples at tt the trip gain spreads over 7.2 to
-12.2 dB (sigma 1.23 dB, schematic), which is the screen's resolution.
+12.2 dB (sigma 1.23 dB, schematic, same sources), which is that screen's
+resolution. The auto-zeroed sequence trims the detector pair and the
+comparator onto each other before the tone and leaves at most 0.40 mV; its
+own spread has not been recorded yet.
 
 The three coils scale the cited spiral at equal Q, which is 8.81 at 2.44 GHz
 for each of them (`make coil`, from the coil model's Y parameters).
@@ -105,8 +126,8 @@ ends SIGNOFF PASS.
 
 | Block | Size (um) | Own row | Limit | Worst extracted |
 |---|---|---|---|---|
-| `lna` | 231.24 x 345 | gain of the core with its coils (`lna_gain`) | at least 16.5 dB | 18.95 dB (ff_cold) |
-| `bias` | 110.4 x 66.69 | amplifier bias current at 1.08, 1.20 and 1.32 V (`bias_mirror`) | 30 to 65 uA | 36.9 to 56.8 uA |
+| `lna` | 231.24 x 345 | gain of the core with its coils, fed by the bias and loaded by the buffer (`lna_gain`) | at least 16.5 dB | 18.43 dB (ss_hot) |
+| `bias` | 110.4 x 66.69 | amplifier bias current at 1.08, 1.20 and 1.32 V (`bias_mirror`) | 30 to 65 uA | 36.95 to 56.79 uA |
 | `buffer` | 23 x 17.8 | follower gain into 200 fF (`buffer_gain`) | at least -5.5 dB | -4.82 dB (ss_hot) |
 
 The kit's latch-up and wide-metal rules, measured by `make rules` on the
@@ -130,14 +151,16 @@ packages and then runs the tests. After that, these commands run the design.
 ```
 make layout     # draws lna, bias and buffer with Magic into build/layout
 make rules      # measures the latch-up tie distance and wide-metal spacing on them
-make typical    # netlists the cells, builds the sequencer, runs every bench at tt and prints its figures
+make typical    # netlists the cells, builds the sequencer, runs every bench at tt in one signoff sim call
 make test       # unit tests, the rules, then signoff run on every configuration in signoff/, then the open items
 ```
 
 The design-review runs, outside CI, are `make review` (vdd impedance,
 comparator trip point, late tone), `make crossings`, `make tripgain`,
 `make tripspread`, `make mismatch`, `make entry`, `make iip3levels`,
-`make slips` and `make startup-faults`. The records too long for CI run on
+`make slips`, `make startup-faults`, `make vddstep` (a 5 mV supply step
+after the reading, both sequences) and `make offset` (the comparator's trip
+point over 20 samples). The records too long for CI run on
 the real-number model with `make model-records`, and `make sheet` and
 `make curves` make the datasheet's table and curves; their results are kept
 in `doc/records/` and `doc/plots/`. `make coil` prints L and Q of the three
@@ -145,12 +168,14 @@ coils, and `make plots` redraws the pictures of the drawn blocks.
 
 ## 4. Test pattern
 
-The tester has DC pins, a clock and one CW source at 2.44 GHz.
+The tester has DC pins, a clock and one CW source at 2.44 GHz. Hold `en`
+high. The default sequence runs as follows, with `autozero` low.
 
-1. Hold `rst_n` low and raise `test_en`. Coming from normal operation, `ref`
-   drifts high on the tester's channel while `test_en` is low and needs up
-   to 1.75 us to settle within 0.5 mV after `test_en` rises (ss_cold, 100 ohm
-   and 50 pF channel). Wait 4 us, more than twice that, before reading `ref`.
+1. Hold `rst_n` low with `clk` low and raise `test_en`. Coming from normal
+   operation, `ref` drifts high on the tester's channel while `test_en` is
+   low and needs up to 1.75 us to settle within 0.5 mV after `test_en` rises
+   (ss_cold, 100 ohm and 50 pF channel). Wait 4 us, more than twice that,
+   before reading `ref`.
 2. Read `ref` and force it 10 mV above the reading.
 3. Release `rst_n` and run `clk` at 20 MHz. The sequencer strobes the
    comparator with no tone, then raises `tone_req`.
@@ -159,16 +184,22 @@ The tester has DC pins, a clock and one CW source at 2.44 GHz.
 5. When `done` rises, read `pass`: high for a part whose gain at `rfout` lies
    above the screen's trip gain.
 
+The auto-zeroed sequence holds `autozero` high through reset, forces `ref` at
+the reading itself in step 2, and in step 4 raises the force by 10 mV before
+it starts the tone. The sequencer runs twelve clock cycles of zeroing before
+`tone_req`. The datasheet, section 6, gives both sequences edge by edge and
+what the tester must hold.
+
 ## 5. Sign-off
 
 The project needs the sign-off tool `signoff`, which judges every figure
-against the locked limits of the specification. Only a last line of
-SIGNOFF PASS is signed off. The front end and each drawn block's own
-configuration end SIGNOFF PASS; `make test` prints `signoff/pending`, which
-holds no open row. The whole `signoff run signoff/gadtest_lna.toml` took
-104.6 CPU minutes, and `bash .ci/run` on a clean clone took 19 minutes 37 seconds of
-wall time on 8 cores (both timed with `/usr/bin/time`; the design review,
-section 7, gives the budgets).
+against the locked limits of the specification and the project's own rows.
+Only a last line of SIGNOFF PASS is signed off. The front end and each drawn
+block's own configuration end SIGNOFF PASS, and `make test` keeps each
+configuration's table in `build/records`, headed by its commit; the tables
+of the last CI run are in `doc/records/signoff-*.md`. `make test` prints
+`signoff/pending`, which lists the parts of this stage that are still open.
+@README_TIMES@
 
 ## 6. Repository
 
