@@ -465,13 +465,14 @@ with capacitance only. The coils are not drawn: the core's `in`, `src`,
 | Block | Size (um) | Area (mm2) | Pins |
 |---|---|---|---|
 | `lna` | 231.24 x 345 | 0.0798 | `in src out vbias vdd vss` |
-| `bias` | 110.4 x 66.69 | 0.0074 | `vbias vbuf vdet vdd vss` |
+| `bias` | 110.4 x 66.69 | 0.0074 | `vbias vbuf vdet en vdd vss` |
 | `buffer` | 23 x 17.8 | 0.0004 | `in out vb vdd vss` |
 
 ![Amplifier core layout](layout/lna.png)
 
 The amplifier core `lna`, drawn from the built GDS by `make plots`; the bias
-and the buffer are in `doc/layout/` beside it.
+and the buffer are in `doc/layout/` beside it. The bias holds its
+power-down inverter and switches within its earlier outline.
 
 The kit's latch-up and
 wide-metal rules are also measured by the project's own script
