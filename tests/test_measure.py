@@ -10,24 +10,10 @@ import pytest
 
 from gadtest import measure
 from gadtest.table import MeasureError, read_table
+from records import uneven_time, write_table
 
 CASES = Path(__file__).resolve().parent / "cases"
 F1, F2 = 2.44e9, 2.48e9
-
-
-def uneven_time(stop, step=3e-12, seed=7):
-    """Time points with a jittered step, as a transient gives them."""
-    rng = np.random.default_rng(seed)
-    steps = step * (0.6 + 0.8 * rng.random(int(stop / step) + 10))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= stop]
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 # -----------------------------------------------------------------------------

@@ -10,6 +10,7 @@ import pytest
 
 from gadtest import powerdown
 from gadtest.table import MeasureError
+from records import uneven_time, write_table
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -30,21 +31,6 @@ X2 out vb vss vss sg13_lv_nmos w=4u l=0.13u
 """
 
 
-def uneven_time(stop, step, seed=3):
-    """Time points with a jittered step, as a transient gives them."""
-    rng = np.random.default_rng(seed)
-    steps = step * (0.6 + 0.8 * rng.random(int(stop / step) + 10))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= stop]
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def show_table(currents):
     """The columns `show n : ids` prints, three devices to a group."""
     names = list(currents)
@@ -63,7 +49,7 @@ def show_table(currents):
 # -----------------------------------------------------------------------------
 
 def powerdown_record(idle, testing, decay=0.0, tau=10e-6):
-    time = uneven_time(40e-6, 20e-9)
+    time = uneven_time(40e-6, 20e-9, seed=3)
     test = np.where(time < 20e-6, 0.0, 1.2)
     current = np.where(time < 20e-6, idle, testing) + decay * np.exp(-time / tau)
     return time, current, test
@@ -143,7 +129,7 @@ T_EN = 3e-6
 def wake_record(delay=0.1e-6, tau=0.2e-6, gm_start=0.05e-6, vgs_start=0.08e-6):
     """en at T_EN, an amplifier current rising as 1 - exp after a delay, and
     loop voltages ramping to their finals, 90% reached at gm_start and vgs_start."""
-    time = uneven_time(10e-6, 2e-9)
+    time = uneven_time(10e-6, 2e-9, seed=3)
     en = np.where(time < T_EN, 0.0, 1.2)
     after = np.clip(time - T_EN - delay, 0.0, None)
     amplifier = 4e-3 * (1 - np.exp(-after / tau))
