@@ -36,7 +36,7 @@ to R41 in the review of the plan for the auto-zeroed screen and the
 power-down. Their figures come from the sources that added both, with
 ``lna``, ``bias`` and ``buffer`` extracted. Unless a row names another run,
 a figure comes from the whole ``signoff run signoff/gadtest_lna.toml`` of
-those sources. R21, R27 and R33 are not closed.
+those sources. R21 and R27 are not closed.
 
 2. Findings
 ===========
@@ -358,7 +358,11 @@ The table below holds one row for each finding.
      - ``make vddstep``: ``testmode`` and ``autotone`` at tt with vdd
        stepped 5 mV after the reading, tone at -33 dBm; the
        ``zeroing_residual_vdd_step`` row
-     - @VDDSTEP@
+     - Default sequence, -33 dBm: ``det`` minus ``rep`` before the strobes
+       moves from -9.90 to -5.42 mV (0.90 mV per mV of vdd) and ``pass``
+       sets, where it stays clear with vdd held. Auto-zeroed sequence: the
+       level before the tone moves by 0.12 mV and ``pass`` stays clear in
+       both cases. The residual row with the step: 0.285 mV.
    * - R20
      - The sequencer's outputs reached the comparator and the pins from
        ideal sources with 100 ps edges that drew nothing from vdd, and the
@@ -498,11 +502,9 @@ The table below holds one row for each finding.
        ``startup``, ``testquiet``, ``testmode``, ``powerdown``,
        ``wakeup``); the documents claim the crossings for those only.
      - ``make crossings``
-     - Not rerun on these sources. The last ``make crossings`` ran ``ac``,
-       ``noise``, ``startup``, ``testquiet`` and ``testmode`` on the sources
-       before the kit's clock gate (section 4). ``powerdown`` ran once at
-       ``ff_hot_lowv``: 1.36 uA with ``en`` low. Open, listed in
-       ``signoff/pending``.
+     - Rerun on these sources (section 4): every row of the specification
+       is met at every crossing; the power-down row is missed at the two
+       fast and hot crossings (1.48 and 1.47 uA).
    * - R34
      - The kickback and comparator-offset budgets missed were not written
        down.
@@ -758,21 +760,24 @@ would fail that part on the row although its flag is right.
 The locked corners pair slow transistors with worst-case passives and fast
 transistors with best-case ones. The specification's ranges also allow the
 crossings below, which were run once, outside CI, with the shortest bench of
-each block: ``ac`` and ``noise`` for the amplifier and buffer, ``startup`` for
-the bias, ``testmode`` and ``testquiet`` for the detector and comparator. The
-corners are defined in ``signoff/crossings/gadtest_lna_crossings.toml``, which
-includes the front end's configuration, and the run is ``make crossings``::
+each block: ``ac`` and ``noise`` for the amplifier and buffer, ``startup``,
+``powerdown`` and ``wakeup`` for the bias, ``testmode`` and ``testquiet`` for
+the detector and comparator. The corners are defined in
+``signoff/crossings/gadtest_lna_crossings.toml``, which includes the front
+end's configuration, and the run is ``make crossings``::
 
    signoff sim signoff/crossings/gadtest_lna_crossings.toml ac noise startup testquiet testmode \
-     --corner ss_cold_rcbest,ss_hot_rcbest,ff_hot_lowv,ff_hot_lowv_rcworst,ff_cold_rcworst \
+     powerdown wakeup --corner ss_cold_rcbest,ss_hot_rcbest,ff_hot_lowv,ff_hot_lowv_rcworst,ff_cold_rcworst \
      --samples 0 --out build/review/crossings
 
-``lna``, ``bias`` and ``buffer`` ran from their extraction, the detector and
-the comparator from their schematics.
+It ran on the sources that added the auto-zeroed screen and the power-down,
+with ``lna``, ``bias`` and ``buffer`` from their extraction and the detector
+and the comparator from their schematics. The benches of the auto-zeroed
+sequence, the model and the logic did not run there.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 10 10 10 10 10 10 8 8
+   :widths: 18 14 8 8 7 8 8 8 6 6 8 8
 
    * - Crossing
      - Process, supply, temperature, R and C
@@ -784,68 +789,83 @@ the comparator from their schematics.
      - Settling (ns)
      - Flag, tone
      - Flag, quiet
+     - Supply, ``en`` low (uA)
+     - Wake-up (us)
    * - ``ss_cold_rcbest``
      - ss, 1.08 V, -40 C, best-case
      - 15.32
      - -15.11
      - 2.20
      - 0.285
-     - 28.60
-     - 27.1
+     - 29.41
+     - 29.4
      - 1
      - 0
+     - 0.073
+     - 1.07
    * - ``ss_hot_rcbest``
      - ss, 1.08 V, 85 C, best-case
-     - 15.38
+     - 15.39
      - -15.25
      - 2.93
      - 0.179
-     - 23.74
-     - 37.3
+     - 23.97
+     - 38.4
      - 1
      - 0
+     - 0.146
+     - 1.00
    * - ``ff_hot_lowv``
      - ff, 1.08 V, 85 C, best-case
      - 16.44
      - -16.82
      - 2.54
      - 0
-     - 28.49
-     - 52.5
+     - 28.12
+     - 45.8
      - 1
      - 0
+     - 1.476
+     - 0.88
    * - ``ff_hot_lowv_rcworst``
      - ff, 1.08 V, 85 C, worst-case
      - 17.06
      - -16.23
      - 2.58
      - 0
-     - 35.76
-     - 79.7
+     - 35.57
+     - 70.4
      - 1
      - 0
+     - 1.472
+     - 1.27
    * - ``ff_cold_rcworst``
      - ff, 1.32 V, -40 C, worst-case
      - 18.43
      - -17.57
      - 1.68
      - 0
-     - 51.79
-     - 47.2
+     - 51.47
+     - 44.4
      - 1
      - 0
+     - 0.107
+     - 1.29
 
-Every row is met at every crossing. The least margins are the detector's
-rise at ``ss_hot_rcbest``, 23.74 mV against 20 mV, and the settling at
-``ff_hot_lowv_rcworst``, 79.7 ns against 100 ns. Each differs from a run at
-the same transistors, supply and temperature only in the passives: at ss_hot
-with worst-case passives the whole ``signoff run`` gives a rise of 29.8 mV
-and 15.82 dB of gain (15.38 dB here), and at ``ff_hot_lowv`` the settling is
-52.5 ns. The noise figure is highest at ``ss_hot_rcbest``, 2.93 dB against
-the 3.5 dB stretch. The largest change of ``det`` minus ``rep`` across a
-strobe is 2.71 mV, at ``ff_cold_rcworst`` with the tone on. No crossing
-misses a row, so none is added to the models configuration; the table above
-is the record.
+Every row of the specification is met at every crossing. The least margins
+are the detector's rise at ``ss_hot_rcbest``, 23.97 mV against 20 mV, and the
+settling at ``ff_hot_lowv_rcworst``, 70.4 ns against 100 ns. The noise figure
+is highest at ``ss_hot_rcbest``, 2.93 dB against the 3.5 dB stretch. The
+largest change of ``det`` minus ``rep`` across a strobe is 2.87 mV, at
+``ff_cold_rcworst`` with the tone on.
+
+The project's own power-down row is missed at both fast and hot crossings:
+with ``en`` low the macro draws 1.48 uA at ``ff_hot_lowv`` and 1.47 uA at
+``ff_hot_lowv_rcworst``, against 1 uA. At ``ff_hot_lowv`` the amplifier core
+leaks 0.73 uA, the buffer 0.26 uA, the bias 0.19 uA and the detector
+0.16 uA. M1's gate is held at vss, but its cascode stays on with its gate fed
+from vdd; pulling that gate low in power-down is not built, and the crossing
+stays listed in ``signoff/pending``. The wake-up is met at every crossing.
 
 5. Real-number model
 ====================

@@ -80,8 +80,10 @@ pair them as shown.
 
 Five crossings of these ranges (slow and cold with best-case passives, fast
 and hot at low supply with either, fast and cold with worst-case passives)
-were run once outside CI. Every row holds there, as the design review's
-section 4 gives.
+were run once outside CI with the shortest bench of each block. Every row of
+the specification holds there; the supply current with `en` low misses its
+1 uA target at both fast and hot crossings (section 4.2, and the design
+review's section 4).
 
 ## 4. Electrical characteristics
 
@@ -133,8 +135,8 @@ source added inside the macro. The test path draws almost nothing with
 | Corner | lna (mA) | buffer (mA) | bias (mA) | detector (mA) | comparator (mA) | sum (mA) | power (mW) |
 |---|---|---|---|---|---|---|---|
 | tt | 4.172 | 1.519 | 0.203 | 0.001 | 0.000 | 5.896 | 7.10 |
-| ss_hot | 3.015 | 1.099 | 0.162 | 0.002 | 0.000 | 4.276 | 4.63 |
-| ss_cold | 2.089 | 0.788 | 0.133 | 0.001 | 0.000 | 3.012 | 3.26 |
+| ss_hot | 3.014 | 1.099 | 0.162 | 0.002 | 0.000 | 4.276 | 4.63 |
+| ss_cold | 2.087 | 0.788 | 0.133 | 0.001 | 0.000 | 3.010 | 3.25 |
 | ff_cold | 5.321 | 1.956 | 0.245 | 0.001 | 0.000 | 7.524 | 9.96 |
 
 ### 4.2 Power-down and wake-up
@@ -162,11 +164,12 @@ are from the whole `signoff run` on the extracted core, without RF.
 | ss_cold | 0.074 | 0.033 | 1.52 | 1.52 | 0.20 | 0.124 | 0.083 |
 | ff_cold | 0.106 | 0.068 | 0.89 | 0.89 | 0.10 | 0.035 | 0.031 |
 
-The limits are 1 uA and 2 us. At the fast and hot crossing of the ranges
-(fast process, 85 C, 1.08 V), run once outside CI, the supply current with
-`en` low is 1.36 uA, over the 1 uA target: M1, whose cascode stays on with
-its gate fed from vdd, leaks 0.73 uA there. That crossing is listed in
-section 11.
+The limits are 1 uA and 2 us. At the fast and hot crossings of the ranges
+(fast process, 85 C, 1.08 V), run once outside CI by `make crossings`, the
+supply current with `en` low is 1.48 uA with best-case and 1.47 uA with
+worst-case passives, over the 1 uA target: M1, whose cascode stays on with
+its gate fed from vdd, leaks 0.73 uA there. The wake-up is at most 1.29 us at
+the crossings. Section 11 lists the miss.
 
 ## 5. Coils
 
@@ -297,12 +300,12 @@ trip by 0.50 dB.
 |---|---|---|
 | Tone level at `rfin`, available power into 50 ohm | -25 dBm | 1.0 dB per dB of tone error |
 | Step forced above the reading | 10 mV, 10 ns after the reading | 0.50 dB per mV of step error |
-| Wait from `test_en` rising to the reading | 4 us | a reading taken before 3.5 us can leave `ref` up to 0.5 mV off, 0.25 dB |
+| Wait from `test_en` rising to the reading | 4 us, twice the 1.75 us that `ref` needs to settle within 0.5 mV (ss_cold) | the drift left at the reading moves the threshold, 0.50 dB per mV |
 | Force to release of `rst_n` | 490 ns | not simulated shorter |
 | `clk` | 20 MHz, 24 ns high phase, 1 ns edges, low at the release | a shorter high phase is not simulated |
-| Tone settled before `clk` restarts | started at the beginning of the 200 ns pause (170 ns in the auto-zeroed sequence) | `det` settles in at most 59.7 ns (ss_hot), and in 77.7 ns with the trim at code 0 |
-| Supply from the reading to the last strobe, default sequence | held | 0.89 mV of `det` - `rep` per mV of vdd, 0.45 dB |
-| Supply from the last zeroing strobe to the last strobe, auto-zeroed sequence | held | as above; drift before the last zeroing strobe is trimmed out |
+| Tone settled before `clk` restarts | started at the beginning of the 200 ns pause (170 ns before the restart in the auto-zeroed sequence) | `det` settles in at most 59.7 ns (ss_hot), and in 77.7 ns with the trim held at code 0 (a single run on a copy with the code pins tied low) |
+| Supply from the reading to the last strobe, default sequence | held | 0.90 mV of `det` - `rep` per mV of vdd, 0.45 dB |
+| Supply from the last zeroing strobe to the last strobe, auto-zeroed sequence | held | as above; a 5 mV step before the zeroing moved the level before the tone by 0.12 mV |
 
 The vdd figures come from `make vddstep` (section 12).
 
@@ -509,7 +512,7 @@ the transistors' trip gain with the -25 dBm tone (schematic).
 - The whole signoff run takes more CPU time than budgeted for this stage,
   and CI more wall time (section 12). One `testmode` run on the extracted
   core takes about 277 CPU s against the 120 s budgeted for one run.
-- The supply current with `en` low is 1.36 uA at the fast and hot crossing
+- The supply current with `en` low is 1.48 uA at the fast and hot crossing
   of the ranges, over the 1 uA target (section 4.2).
 - The trip gain spread of both sequences has not been recorded with each
   sample's own gain and 0.25 dB tone steps, so the auto-zeroed screen's
@@ -538,8 +541,9 @@ the transistors' trip gain with the -25 dBm tone (schematic).
 - The mismatch run on the extracted core is at tt; at ss_hot and ff_cold it
   ran once outside CI, with the drawn blocks from their schematics, on the
   sources before the trim and the power-down (design review, R12).
-- The crossings of the ranges were last run on the sources before the kit's
-  clock gate, for `ac`, `noise`, `startup`, `testquiet` and `testmode` only.
+- The crossings of the ranges ran `ac`, `noise`, `startup`, `powerdown`,
+  `wakeup`, `testquiet` and `testmode` only, not the auto-zeroed sequence,
+  the model or the logic.
 
 ## 12. Runs
 
