@@ -544,7 +544,7 @@ The table below holds one row for each finding.
        corner
      - Range +9.63 to -9.03 mV at ss_cold and +8.36 to -8.40 mV at
        ff_cold; mean LSB 0.387 mV at ss_hot. Residual 0.263 to 0.396 mV at
-       the corners, 0.272 to 0.377 mV over the samples.
+       the corners, 0.309 to 0.373 mV over the samples.
    * - R38
      - A pinned trim code still passed a part whose offset the trim could
        not cancel.
@@ -579,7 +579,10 @@ The table below holds one row for each finding.
      - The auto-zeroed flag rows run at the four corners only; the 20
        samples are judged on the zeroing bench without RF.
      - The CPU time of the whole signoff run
-     - @BUDGET@
+     - The whole CI run took 229 CPU minutes and 37 minutes 34 seconds
+       of wall time, over the 180 and 28 minutes budgeted (section 7). The
+       auto-zeroed rows took 17 run-minutes (``autotone``), 2 (``autoquiet``)
+       and 11 (``zeroing``, 20 samples among them).
 
 3. Gain screen
 ==============
@@ -956,7 +959,9 @@ CPU time, with ``lna``, ``bias`` and ``buffer`` drawn and every row on their
 extraction (user time from ``/usr/bin/time`` on this machine's 8 cores):
 
 - The whole ``signoff run signoff/gadtest_lna.toml`` with the auto-zeroed
-  screen and the power-down: @CPU@. That is over the 180 CPU minutes
+  screen and the power-down: 229 CPU minutes for the whole ``bash .ci/run`` (user plus system time),
+  of which this run is the bulk: its spec check took 26.0 minutes and its
+  faults check 10.4 minutes of wall time on 8 cores. That is over the 180 CPU minutes
   budgeted for this stage. The earlier stage's run took 104.6 CPU minutes.
 - One ``testmode`` run at tt took 163 CPU seconds on the sources before this
   stage and 277 s on them, both measured in one sitting with ``signoff sim
@@ -969,12 +974,17 @@ extraction (user time from ``/usr/bin/time`` on this machine's 8 cores):
   now take the nominal supply parameter, which brought the factorisation
   back to 15.6 s. The rest of the increase remains, so the CPU budget is not
   met; ``signoff/pending`` carries it as a comment.
-- Per bench in that run: @BENCHES@
+- Per bench in that run: the 24 ``testmode`` runs (the 20 mismatch
+  samples among them) took 121 of the 205 run-minutes of the spec check,
+  ``iip3`` 18, ``autotone`` 17, ``zeroing`` 11, the model 11, ``chain`` 10
+  and ``testquiet`` 9, each run's own wall time while eight shared the cores.
 - The design-review runs outside CI were each run alone: ``make offset``
   (``trip`` over 20 samples) 48.0 CPU minutes, the first ``make crossings``
   and ``make tripspread`` as in the earlier stage.
 
 CI: ``bash .ci/run`` on a clean clone of main with ../shared beside it and
-an empty HOME took @CI@ of wall time on 8 cores (apt and pip installs, the
+an empty HOME took 37 minutes 34 seconds of wall time on 8 cores (apt and pip installs, the
 unit tests, the rules and ``signoff run`` on the four configurations),
-against the 28 minutes budgeted for this stage. @CIVERDICT@
+against the 28 minutes budgeted for this stage. It ended with exit 0 and SIGNOFF PASS
+for every configuration, but over the 28 minutes budgeted;
+``signoff/pending`` carries the miss as a comment.

@@ -78,7 +78,7 @@ mixed netlist as "met on the schematic".
 | Detector settling (`testmode.settle_ns`) | at most 100 ns | 59.7 ns | ss_hot | extracted core, schematic detector |
 | Pass flag with the tone (`testmode.pass_flag`) | 1 | 1 at every corner | all | extracted core, schematic detector and comparator |
 | Pass flag without a tone (`testquiet.pass_flag`) | 0 | 0 at every corner | all | extracted core, schematic detector and comparator |
-| Detector rise, 20 mismatch samples | at least 20 mV | 33.60 mV | tt | extracted core, schematic detector |
+| Detector rise, 20 mismatch samples | at least 20 mV | 33.61 mV | tt | extracted core, schematic detector |
 | Pass and clear flags, 20 mismatch samples | 1 and 0 | right in every sample | tt | extracted core, schematic detector and comparator |
 | Model gain against the transistors (`model.gain_error_db`) | at most 0.5 dB | 0.030 dB | ss_hot | model against extracted core |
 | Failed checks of the sequencer bench (`logic.failures`) | 0 | 0 | | RTL and model in Icarus |
@@ -96,7 +96,7 @@ figures from the same run.
 | Pass flag, auto-zeroed sequence with the tone (`autotone.pass_flag`) | 1 | 1 at every corner | all | extracted core, schematic detector and comparator |
 | Pass flag, auto-zeroed sequence without a tone (`autoquiet.pass_flag`) | 0 | 0 at every corner | all | extracted core, schematic detector and comparator |
 | Residual after zeroing (`zeroing.residual_mv`) | at most 0.6 mV | 0.396 mV | ss_hot | extracted bias, schematic detector and comparator |
-| Residual after zeroing, 20 mismatch samples | at most 0.6 mV | 0.377 mV | tt | extracted bias, schematic detector and comparator |
+| Residual after zeroing, 20 mismatch samples | at most 0.6 mV | 0.373 mV | tt | extracted bias, schematic detector and comparator |
 | Residual after zeroing, vdd stepped 5 mV after the reading | at most 0.6 mV | 0.285 mV | tt | extracted bias, schematic detector and comparator |
 | Supply current with `en` low (`powerdown.supply_ua`) | at most 1 uA | 0.148 uA | ss_hot | extracted core |
 | Wake-up from `en` rising (`wakeup.wake_us`) | at most 2 us | 1.52 us | ss_cold | extracted core |
@@ -199,7 +199,10 @@ block's own configuration end SIGNOFF PASS, and `make test` keeps each
 configuration's table in `build/records`, headed by its commit; the tables
 of the last CI run are in `doc/records/signoff-*.md`. `make test` prints
 `signoff/pending`, which lists the parts of this stage that are still open.
-@README_TIMES@
+`bash .ci/run` on a clean clone took 37 minutes 34 seconds of wall time on
+8 cores and 229 CPU minutes (timed with `/usr/bin/time`), over the 28
+minutes and 180 CPU minutes budgeted; the design review, section 7, gives
+the split.
 
 ## 6. Repository
 

@@ -101,16 +101,16 @@ alone.
 | Gain at 2.44 GHz into 200 fF (dB) | at least 11 | 17.70 | 17.01 | 16.65 | 15.82 | 16.36 | 15.58 | 18.31 | 17.77 |
 | Largest S11, 2.40 to 2.48 GHz (dB) | at most -8 | -12.60 | -16.51 | -10.96 | -14.89 | -11.98 | -14.56 | -14.18 | -18.71 |
 | Noise figure at 2.44 GHz (dB) | at most 4.5 | 2.18 | 2.26 | 2.88 | 3.02 | 2.18 | 2.32 | 1.60 | 1.64 |
-| IIP3, 2.44 and 2.48 GHz (dBm) | at least -12 | -2.54 | -3.71 | -4.62 | -5.61 | -7.82 | -8.95 | -1.25 | -2.32 |
+| IIP3, 2.44 and 2.48 GHz (dBm) | at least -12 | -2.61 | -3.72 | -4.68 | -5.61 | -7.85 | -8.94 | -1.33 | -2.33 |
 | Supply power (mW) | at most 12 | 7.11 | 7.10 | 4.64 | - | 3.28 | - | 9.97 | - |
 | Stability factor mu, 0.1 to 20 GHz | at least 1.0 | 1.34 | 1.27 | 1.24 | 1.19 | 1.21 | 1.17 | 1.44 | 1.35 |
 | Bias start-up (us) | at most 10 | 0.04 | 0.04 | 0.16 | 0.16 | 0.29 | 0.29 | 0.00 | 0.00 |
-| Transient gain of the whole front end (dB) | at least 11 | 17.64 | 16.91 | 16.55 | 15.65 | 16.08 | 15.19 | 18.25 | 17.68 |
-| Detector rise at -25 dBm (mV) | at least 20 | 40.7 | 36.2 | 34.3 | 29.8 | 39.5 | 34.8 | 45.2 | 41.4 |
-| Detector settling (ns) | at most 100 | 41.6 | 41.7 | 55.8 | 56.2 | 42.9 | 42.8 | 29.5 | 29.7 |
+| Transient gain of the whole front end (dB) | at least 11 | 17.64 | 16.91 | 16.55 | 15.65 | 16.07 | 15.18 | 18.25 | 17.68 |
+| Detector rise at -25 dBm (mV) | at least 20 | 40.9 | 36.4 | 34.7 | 30.1 | 40.4 | 35.7 | 44.9 | 41.1 |
+| Detector settling (ns) | at most 100 | 41.9 | 42.2 | 59.3 | 59.7 | 46.6 | 46.8 | 28.2 | 28.4 |
 | Pass flag with the tone | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | Pass flag without a tone | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Model gain against the transistors (dB) | at most 0.5 | 0.023 | 0.028 | 0.020 | 0.030 | 0.000 | 0.013 | 0.020 | 0.023 |
+| Model gain against the transistors (dB) | at most 0.5 | 0.023 | 0.028 | 0.020 | 0.030 | 0.000 | 0.013 | 0.020 | 0.024 |
 
 The table is printed by `python3 -m gadtest.sheet` and kept in
 `doc/records/sheet.md`. The stretch goal of 3.5 dB noise figure at tt is met
@@ -119,7 +119,7 @@ ff_cold both loops reach 90% of their current before the supply reaches 90%
 of its final value, so the figure is 0.
 
 In the mismatch run of the same signoff run (20 samples at tt, extracted
-core) the detector rises 33.1 to 40.2 mV, the flag sets with the tone and
+core) the detector rises 33.6 to 40.5 mV, the flag sets with the tone and
 stays clear without it in every sample. 20 samples at ss_hot and ff_cold
 with the drawn blocks from their schematics (`make mismatch
 VIEW=--schematic`, design review R12) give a smallest rise of 31.4 mV and
@@ -283,7 +283,7 @@ level to the farther end of that bracket.
 | ff_cold | 0.263 | 26 | 0.223 |
 
 The limit is 0.6 mV. Over the 20 mismatch samples at tt the residual lies
-between 0.272 and 0.377 mV with final codes from 16 to 46. The figures
+between 0.309 and 0.373 mV with final codes from 19 to 33. The figures
 without the step and over the samples come from the whole `signoff run`, the
 stepped column from `signoff sim signoff/gadtest_lna.toml zeroing --corner
 tt,ss_hot,ss_cold,ff_cold` (the row holds the step at tt only).
@@ -385,10 +385,10 @@ the agreement from the signoff run of section 4 (extracted core).
 
 | Corner | core a1 | core a3 (1/V^2) | buffer a1 | buffer a3 (1/V^2) | scale | power | tau (ns) | Model gain (dB) | Transistor gain (dB) | Error (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.256 | -38.7 | 0.769 | -0.28 | 0.800 | 1.730 | 14.4 | 17.02 | 16.99 | 0.028 |
-| ss_hot | 8.454 | 13.4 | 0.734 | -0.56 | 0.843 | 1.792 | 19.4 | 15.82 | 15.79 | 0.030 |
-| ss_cold | 8.104 | 14.4 | 0.744 | -1.28 | 0.924 | 1.709 | 14.6 | 15.53 | 15.52 | 0.013 |
-| ff_cold | 9.725 | -65.2 | 0.798 | -0.15 | 0.765 | 1.656 | 10.1 | 17.78 | 17.75 | 0.023 |
+| tt | 9.256 | -38.7 | 0.769 | -0.28 | 0.803 | 1.728 | 14.5 | 17.02 | 16.99 | 0.028 |
+| ss_hot | 8.454 | 13.4 | 0.734 | -0.56 | 0.847 | 1.787 | 20.7 | 15.82 | 15.79 | 0.030 |
+| ss_cold | 8.105 | 14.4 | 0.744 | -1.28 | 0.920 | 1.693 | 16.2 | 15.53 | 15.52 | 0.013 |
+| ff_cold | 9.725 | -65.2 | 0.798 | -0.15 | 0.769 | 1.662 | 9.9 | 17.78 | 17.76 | 0.024 |
 
 The model's IIP3 sits beside the transistors' in the table below. The noise
 figure is the model's input, not a result: the core's `.noise` figure at the
@@ -517,7 +517,7 @@ the transistors' trip gain with the -25 dBm tone (schematic).
 - The trip gain spread of both sequences has not been recorded with each
   sample's own gain and 0.25 dB tone steps, so the auto-zeroed screen's
   spread is not measured. The residual that the zeroing leaves (at most
-  0.40 mV at the corners and 0.38 mV over the samples) bounds its share of
+  0.40 mV at the corners and 0.37 mV over the samples) bounds its share of
   the trip at about 0.2 dB through the detector's 2.0 mV per dB, an estimate
   and not a record.
 - The comparator's kickback reaches 2.55 mV at ff_cold on the tone strobes,
@@ -567,4 +567,7 @@ Every figure above names the run that made it, from the list below.
 | Rules | `make rules` | section 9 |
 | Pictures | `make plots` | section 9 |
 
-@RUNTIME@
+`bash .ci/run` on a clean clone with an empty HOME took 37 minutes 34
+seconds of wall time on 8 cores and 229 CPU minutes, and ended with exit 0,
+every configuration SIGNOFF PASS. Both figures are over the budgets of this
+stage (design review, section 7).
