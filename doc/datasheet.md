@@ -311,12 +311,14 @@ The vdd figures come from `make vddstep` (section 12).
 
 ### 6.4 Trip gain
 
-With the -25 dBm tone the flag sets for a part whose gain at `rfout` lies
-above the trip gain in the table below. The transistor figures are from
-`make tripgain` (tone stepped in 2 dB steps on the nominal part), the model's
-from `make model-records` (section 7). The transistor trip records
-(`doc/records/tripgain-*.txt`, `tripspread.txt`) were made before the
-sequencer's strobe gate became the kit's cell, on the same analog circuits.
+With the -25 dBm tone the default sequence's flag sets for a part whose gain
+at `rfout` lies above the trip gain in the table below. The transistor
+figures are from `make tripgain` (tone stepped in 2 dB steps on the nominal
+part), the model's from `make model-records` (section 7). The transistor
+trip records (`doc/records/tripgain-*.txt`, `tripspread.txt`) were made
+before the sequencer's strobe gate became the kit's cell and before the trim
+DAC was added; they were not rerun. The auto-zeroed sequence's trip gain has
+not been recorded.
 
 | Corner | Transistors, schematic (dB) | Transistors, extracted (dB) | Model (dB) | Tone that puts the trip at 11 dB (model) |
 |---|---|---|---|---|
