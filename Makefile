@@ -93,7 +93,7 @@ SPREAD   := -30,-31,-32,-33,-34,-35,-36
 PATCHED  := tests/patched.sh
 
 .PHONY: review crossings tripgain tripspread mismatch entry iip3levels slips startup-faults \
-        vddstep offset \
+        vddstep offset views \
         model-records curves sheet
 
 # runs that no row judges, at every corner
@@ -145,6 +145,18 @@ vddstep: all layout
 # the comparator's trip point behind the detector's filters, 20 samples
 offset: all layout
 	signoff sim $(CONFIG) trip --corner tt --samples 20 --out $(REVIEW)/offset
+
+# The drawn blocks' devices against the schematics at tt: the extraction with
+# its wiring capacitance taken out, the core with its fingers merged, and M1's
+# gate capacitance in each view
+VIEWS := $(REVIEW)/views
+views: all layout
+	signoff extract signoff/lna.toml lna bias buffer
+	$(PYTHON) -m gadtest.views build/extracted $(VIEWS)
+	signoff sim $(CONFIG) ac gatecap --corner tt --samples 0 --out $(VIEWS)/extracted
+	signoff sim $(CONFIG) ac --corner tt --samples 0 --schematic --out $(VIEWS)/schematic
+	signoff sim signoff/review/extraction_views.toml ac --corner tt --samples 0 --out $(VIEWS)/run-nocap
+	signoff sim signoff/review/merged_fingers.toml ac --corner tt --samples 0 --out $(VIEWS)/run-merged
 
 # ref settling after test_en rises from normal operation
 entry: all layout

@@ -6,19 +6,27 @@ Symptom
 With M1 and M2 drawn as ``viadrn +20 viasrc -20`` and ``viadrn -20 viasrc
 +20``, so that each stripe carries its via only at the end its strap leaves
 from, ``make layout`` drew the core in about a second, but ``signoff extract
-signoff/lna.toml lna`` did not finish. Magic's ``extract all`` on the
-flattened core was stopped by a 20 minute time-out, where the landed
-drawing extracts in about 2 s.
+signoff/lna.toml lna`` did not finish in 20 minutes, where the landed drawing
+extracts in about 2 s.
 
 Cause
 -----
-Not traced. The flattened GDS read with the same "Cell flat boundary was
-redefined" warnings as the landed one, and the extraction then spun in
-``extract all`` without writing output.
+Magic's extraction itself ends in under 2 s. The stall is in ext2spice: a
+backtrace of the spinning process shows ``nDecimals`` called from
+``esSIvalue`` and ``spccapVisit`` with a capacitance of ``inf``, and the
+digit loop never ends on an infinite value. The ``.ext`` file holds 20
+source and drain diffusion nodes of the fingers with an infinite capacitance
+and infinite coupling to the Metal2 bus of ``d1``. Those nodes carry no
+contact, so the one-end option of the device generator leaves the fingers'
+diffusion unconnected under this script's straps. The stall is the same with
+10 and 8 fingers, so it comes from the drawing of each finger and not from
+their number. With the via ends swapped the extraction ends in 1.9 s but LVS
+finds 162 unconnected fingers, as expected.
 
 Fix
 ---
 None yet. The core stays drawn with full-length straps, which load M1's
 drain with 254 fF (119 fF to ``src`` and 96 fF to ``out``, from ``signoff
-extract signoff/lna.toml lna``). The change is kept out of the sources and
-the item stays open in ``signoff/pending``.
+extract signoff/lna.toml lna``). A redraw needs the straps' vias placed by
+the script itself rather than by the generator's one-end option. The item
+stays open in ``signoff/pending``.
