@@ -14,14 +14,15 @@ Cause
 Magic's extraction itself ends in under 2 s. The stall is in ext2spice: a
 backtrace of the spinning process shows ``nDecimals`` called from
 ``esSIvalue`` and ``spccapVisit`` with a capacitance of ``inf``, and the
-digit loop never ends on an infinite value. The ``.ext`` file holds 20
-source and drain diffusion nodes of the fingers with an infinite capacitance
-and infinite coupling to the Metal2 bus of ``d1``. Those nodes are bare diffusion, with no contact in them, although the
-generator drawing one device alone with the same options gives every stripe
-its contact; why the core's script leaves them bare was not traced further.
-The stall is the same with 10 and 8 fingers, so it comes from the drawing of
-each finger and not from their number. With the via ends swapped, the
-extraction ends in 1.9 s but LVS finds every finger's diffusion unconnected.
+digit loop never ends on an infinite value. A drawing cut to 10 and 8
+fingers stalls the same way, so the cause lies in each finger and not in
+their number. Its ``.ext`` file holds all 20 source and drain stripes as
+bare diffusion nodes, with no contact in them, an infinite capacitance and
+an infinite coupling to the Metal2 bus of ``d1``. The generator drawing one
+device alone with the same options gives every stripe its contact; why the
+core's script leaves them bare was not traced further. With the via ends
+swapped, the extraction ends in 1.9 s but LVS finds every finger's
+diffusion unconnected.
 
 Fix
 ---
