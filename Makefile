@@ -89,10 +89,10 @@ REVIEW   := build/review
 CORNERS  := tt,ss_hot,ss_cold,ff_cold
 CROSSED  := ss_cold_rcbest,ss_hot_rcbest,ff_hot_lowv,ff_hot_lowv_rcworst,ff_cold_rcworst
 TONES    := -28,-30,-32,-34
-SPREAD   := -30,-31,-32,-33,-34,-35,-36
+comma    := ,
 PATCHED  := tests/patched.sh
 
-.PHONY: review crossings tripgain tripspread mismatch entry iip3levels slips startup-faults \
+.PHONY: review crossings tripgain tripspread tripcorners mismatch entry iip3levels slips startup-faults \
         vddstep offset views \
         model-records curves sheet
 
@@ -121,13 +121,22 @@ tripgain: all layout
 	$(PYTHON) -m gadtest.tripgain $(REVIEW)/trip-ac-$(VIEWNAME)/spec/values.csv \
 	  $(REVIEW)/trip-tone-$(VIEWNAME)/spec/values.csv | tee doc/records/tripgain-$(VIEWNAME).txt
 
-# the trip gain of the 20 mismatch samples at tt, in 1 dB tone steps
+# The trip gain of the 20 mismatch samples at tt in both sequences, each
+# sample's tone bisected to 0.25 dB against its own gain, on the schematic
+SPREAD := $(REVIEW)/tripspread
 tripspread: all layout
-	signoff sim $(CONFIG) ac --corner tt --samples 0 $(VIEW) --out $(REVIEW)/spread-ac
-	-signoff sim $(CONFIG) testmode --corner tt --samples 20 --at tone_dbm=$(SPREAD) $(VIEW) \
-	  --out $(REVIEW)/spread-tone
-	$(PYTHON) -m gadtest.tripgain --samples $(REVIEW)/spread-ac/spec/values.csv \
-	  $(REVIEW)/spread-tone/spec/values.csv | tee doc/records/tripspread.txt
+	signoff sim $(CONFIG) tripspread --corner tt --samples 20 --schematic --out $(SPREAD)
+	$(PYTHON) -m gadtest.tripsearch --summary $(SPREAD)/spec/tripspread/tt_sample_* \
+	  | tee doc/records/tripspread.txt
+
+# The nominal part's trip gain in both sequences at every corner, and the
+# forced step that puts the auto-zeroed trip at 11 dB, on the schematic
+tripcorners: all layout
+	signoff sim $(CONFIG) tripcorners --corner $(CORNERS) --samples 0 --schematic \
+	  --out $(REVIEW)/tripcorners
+	for corner in $(subst $(comma), ,$(CORNERS)); do \
+	  echo "$$corner: $$(paste -sd, $(REVIEW)/tripcorners/spec/tripcorners/$$corner/trip.txt)"; \
+	done | tee doc/records/tripcorners.txt
 
 # the test-mode rows over 20 samples where the rise and the quiet margin are least
 mismatch: all layout
