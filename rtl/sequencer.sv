@@ -53,9 +53,26 @@ module sequencer (
     logic [5:0] trial;
     logic [5:0] trim;
     logic       gated_clock;
+    logic       enabled;
+    logic       armed;
 
-    // rst_n, test_en or en low holds the sequencer in reset
-    assign reset_n = rst_n & test_en & en;
+    // Arming
+    // The kit's latch is transparent while rst_n is low and cleared while en
+    // or test_en is low, so a reset arms it if both are high at any time
+    // before the release, whichever rose last. After a drop of en or test_en
+    // the sequencer stays in reset until rst_n has been low again.
+    assign enabled = test_en & en;
+
+    sg13g2_dllrq_1 arm_latch (
+        .Q       (armed),
+        .D       (enabled),
+        .GATE_N  (rst_n),
+        .RESET_B (enabled)
+    );
+
+    // rst_n, test_en or en low holds the sequencer in reset, and so does a
+    // missing arm
+    assign reset_n = rst_n & enabled & armed;
 
     // autozero is taken at the first falling edge after the release and held
     // in zeroing from then on
@@ -94,11 +111,15 @@ module sequencer (
             zeroing    <= zeroing_now;
             strobe_en  <= next_strobe;
 
-            // An unresolved (x) decision takes the else branch, so it counts
-            // as a 0 and clears the trial bit
+            // An unresolved (x) decision takes the else branch. In the zeroing
+            // it counts as a 0 and clears the trial bit, and in the quiet and
+            // tone strobes it fails the part, which is why the failing
+            // condition sits in the else branch there.
             if (strobe_en) begin
                 if (tone_req) begin
-                    if (!decision)
+                    if (decision)
+                        failed <= failed;
+                    else
                         failed <= 1'b1;
                 end else if (zeroing) begin
                     if (decision)
@@ -106,7 +127,9 @@ module sequencer (
                     else
                         trim <= (trim & ~trial) | (trial >> 1);
                     trial <= trial >> 1;
-                end else if (decision) begin
+                end else if (!decision) begin
+                    failed <= failed;
+                end else begin
                     failed <= 1'b1;
                 end
             end

@@ -134,11 +134,29 @@ module reset_tb;
         rst_n = 1'b1;
         #(HALF_NS);
         check_outputs(CHECK_RESET);
+
+        // A held input raised after the release leaves the part idle, and the
+        // tester then raises it under a second reset
         if (hold != HOLD_NONE) begin
             repeat (2 + $unsigned($random(seed)) % 4)
                 clock_cycle(CHECK_RESET);
             test_en = 1'b1;
             en      = 1'b1;
+            #(HALF_NS);
+            check_outputs(CHECK_RESET);
+            repeat (SEQUENCE_EDGES)
+                clock_cycle(CHECK_RESET);
+
+            rst_n   = 1'b0;
+            test_en = hold != HOLD_TEST_EN;
+            en      = hold != HOLD_EN;
+            repeat (2 + $unsigned($random(seed)) % 4)
+                clock_cycle(CHECK_RESET);
+            test_en = 1'b1;
+            en      = 1'b1;
+            repeat (2 + $unsigned($random(seed)) % 4)
+                clock_cycle(CHECK_RESET);
+            rst_n = 1'b1;
             #(HALF_NS);
             check_outputs(CHECK_RESET);
         end

@@ -21,6 +21,7 @@ module sequencer_tb;
     localparam int  RESET_CYCLES     = 8;
     localparam int  HOLD_CYCLES      = 4;
     localparam int  EDGE_LIMIT       = 32;
+    localparam int  ENTRY_CYCLES     = 20;          // 1 us
     localparam int  WATCHDOG_CYCLES  = 4000;
 
     // Falling edges after the release. A strobe in clock cycle k is decided
@@ -51,6 +52,7 @@ module sequencer_tb;
 
     typedef enum {TONE_IN_PAUSE, TONE_NEVER, TONE_LATE, TONE_EARLY} tone_plan_t;
     typedef enum {DEFAULT_SEQUENCE, AUTO_ZEROED} sequence_t;
+    typedef enum {UNKNOWN_THROUGHOUT, UNKNOWN_BEFORE_TONE, UNKNOWN_IN_TONE} unknown_t;
 
     logic       clk      = 1'b0;
     logic       rst_n    = 1'b0;
@@ -63,7 +65,7 @@ module sequencer_tb;
     logic       pass;
     logic       done;
     logic [5:0] code;
-    logic       decision;
+    wire        decision;
     logic       tick;
     real        source;
     real        rfout;
@@ -108,6 +110,7 @@ module sequencer_tb;
     int          upset_cycle;
     real         upset_offset;
     bit          flip_autozero;
+    logic        forced_decision;
 
     always @(posedge strobe)
         if (holding)
@@ -394,13 +397,13 @@ module sequencer_tb;
     endtask
 
     // The tester keeps clocking while the part is held
-    task automatic hold_after_drop(string name, string where);
+    task automatic hold_after_drop(string name, string where, int hold_cycles);
         string seen;
 
         stray_strobes = 0;
         holding       = 1'b1;
         seen          = "";
-        repeat (HOLD_CYCLES) begin
+        repeat (hold_cycles) begin
             clk = 1'b1;
             #(HALF_NS);
             clk = 1'b0;
@@ -448,7 +451,8 @@ module sequencer_tb;
         #(HALF_NS * 4.0 / 5.0 - 0.001);
         clk = 1'b0;
         #(HALF_NS);
-        hold_after_drop(name, "in a strobe");
+        hold_after_drop(name, "in a strobe", HOLD_CYCLES);
+        raise_again(name, signal, "in a strobe");
 
         // a full sequence after it, then a drop once pass and done are set
         run_sequence(name, kind, 1'b1, TONE_IN_PAUSE, TONE_WAIT_NS);
@@ -458,7 +462,81 @@ module sequencer_tb;
         #0.001;
         check_reset_values(name, "after done");
         #(HALF_NS - 0.001);
-        hold_after_drop(name, "after done");
+        hold_after_drop(name, "after done", HOLD_CYCLES);
+        raise_again(name, signal, "after done");
+        set_part(0.0, 0.0);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Entry into the test mode
+    // -------------------------------------------------------------------------
+
+    // en or test_en back high with rst_n still high leaves the part idle for
+    // longer than a whole sequence
+    task automatic raise_again(string name, string signal, string where);
+        if (signal == "rst_n")
+            return;
+        if (signal == "test_en")
+            test_en = 1'b1;
+        else
+            en = 1'b1;
+        hold_after_drop(name, {where, ", raised again with rst_n high"}, EDGE_LIMIT);
+    endtask
+
+    // The macro in normal operation (en and test_en low, rst_n high) is taken
+    // into test mode without a reset, then by the tester's pattern
+    task automatic run_unarmed(string name, sequence_t kind);
+        set_part(kind == AUTO_ZEROED ? 5e-3 : 0.0, LSB_MID);
+        in_sequence = 1'b0;
+        autozero    = (kind == AUTO_ZEROED);
+        rst_n       = 1'b0;
+        test_en     = 1'b0;
+        en          = 1'b0;
+        repeat (HOLD_CYCLES) tester_cycle();
+        rst_n = 1'b1;
+        repeat (HOLD_CYCLES) tester_cycle();
+        test_en = 1'b1;
+        en      = 1'b1;
+        hold_after_drop(name, "of en and test_en, both raised with rst_n high", EDGE_LIMIT);
+        run_sequence(name, kind, 1'b1, TONE_IN_PAUSE, TONE_WAIT_NS);
+        set_part(0.0, 0.0);
+    endtask
+
+    // The tester's pattern drops rst_n first and raises test_en or en 1 us
+    // later, under the held reset
+    task automatic run_entry(string name, sequence_t kind, string signal);
+        set_part(kind == AUTO_ZEROED ? 5e-3 : 0.0, LSB_MID);
+        drop_signal(signal);
+        repeat (HOLD_CYCLES) tester_cycle();
+        rst_n = 1'b0;
+        repeat (ENTRY_CYCLES) tester_cycle();
+        run_sequence(name, kind, 1'b1, TONE_IN_PAUSE, TONE_WAIT_NS);
+        set_part(0.0, 0.0);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Unresolved decisions
+    // -------------------------------------------------------------------------
+
+    // decision is forced to x or z over the whole sequence, up to tone_req,
+    // or from tone_req on, and the part must never pass
+    task automatic run_unknown(string name, sequence_t kind, logic level, unknown_t phase);
+        set_part(kind == AUTO_ZEROED ? 5e-3 : 0.0, LSB_MID);
+        forced_decision = level;
+        reset_part(name, kind, 1'b0);
+        if (phase != UNKNOWN_IN_TONE)
+            force decision = forced_decision;
+        release_reset();
+        run_until_tone_req();
+        if (phase == UNKNOWN_BEFORE_TONE)
+            release decision;
+        else
+            force decision = forced_decision;
+        tester_pause(TONE_WAIT_NS, 1'b1);
+        run_until_done(1'b0);
+        check_sequence(name, 1'b0);
+        release decision;
+        tone_on = 1'b0;
         set_part(0.0, 0.0);
     endtask
 
@@ -545,6 +623,24 @@ module sequencer_tb;
         run_sequence("z3 (zeroed, autozero dropped after the first edge)", AUTO_ZEROED, 1'b1,
                      TONE_IN_PAUSE, TONE_WAIT_NS);
         set_part(0.0, 0.0);
+
+        // entry into the test mode
+        run_entry("z4 (test_en raised 1 us into the reset)", DEFAULT_SEQUENCE, "test_en");
+        run_entry("z5 (en raised 1 us into the reset)", DEFAULT_SEQUENCE, "en");
+        run_entry("z6 (zeroed, test_en raised 1 us into the reset)", AUTO_ZEROED, "test_en");
+        run_entry("z7 (zeroed, en raised 1 us into the reset)", AUTO_ZEROED, "en");
+        run_unarmed("z8 (en and test_en raised with rst_n high)", DEFAULT_SEQUENCE);
+        run_unarmed("z9 (zeroed, en and test_en raised with rst_n high)", AUTO_ZEROED);
+
+        // unresolved decisions never pass the part
+        run_unknown("z10 (decision x throughout)", DEFAULT_SEQUENCE, 1'bx, UNKNOWN_THROUGHOUT);
+        run_unknown("z11 (decision x in the quiet strobes)", DEFAULT_SEQUENCE, 1'bx, UNKNOWN_BEFORE_TONE);
+        run_unknown("z12 (decision x in the tone strobes)", DEFAULT_SEQUENCE, 1'bx, UNKNOWN_IN_TONE);
+        run_unknown("z13 (decision floating throughout)", DEFAULT_SEQUENCE, 1'bz, UNKNOWN_THROUGHOUT);
+        run_unknown("z14 (zeroed, decision x throughout)", AUTO_ZEROED, 1'bx, UNKNOWN_THROUGHOUT);
+        run_unknown("z15 (zeroed, decision x in the zeroing)", AUTO_ZEROED, 1'bx, UNKNOWN_BEFORE_TONE);
+        run_unknown("z16 (zeroed, decision x in the tone strobes)", AUTO_ZEROED, 1'bx, UNKNOWN_IN_TONE);
+        run_unknown("z17 (zeroed, decision floating in the tone strobes)", AUTO_ZEROED, 1'bz, UNKNOWN_IN_TONE);
 
         $display("failures = %0d", failures);
         $finish;
