@@ -92,7 +92,7 @@ TONES    := -28,-30,-32,-34
 SPREAD   := -30,-31,-32,-33,-34,-35,-36
 PATCHED  := tests/patched.sh
 
-.PHONY: review crossings tripgain tripspread mismatch entry iip3levels slips startup-faults \
+.PHONY: review crossings tripgain tripspread mismatch entry release iip3levels slips startup-faults \
         vddstep offset \
         model-records curves sheet
 
@@ -149,6 +149,13 @@ offset: all layout
 # ref settling after test_en rises from normal operation
 entry: all layout
 	signoff sim $(CONFIG) testentry --corner ss_cold,ff_cold --out $(REVIEW)/entry
+
+# The sequencer after the entry: rst_n released 4 us after test_en rises,
+# which must run to done, and test_en raised 0.5 us after the release with
+# clk running, which must give no strobe. No tone is applied, so pass stays 0.
+release: all layout
+	signoff sim $(CONFIG) testrelease --corner ss_cold,ff_cold --at t_release=5u,0.5u \
+	  --out $(REVIEW)/release
 
 # the intercept read at two tone levels
 iip3levels: all layout

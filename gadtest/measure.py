@@ -311,6 +311,30 @@ def entry_figures(time, entry, ref, vdd, band=0.5e-3):
             "entry_settle_us": (settled_at - entry_at) * 1e6}
 
 
+def release_figures(time, entry, release, strobe, tone_req, done, pass_level, vdd,
+                    sequence=1e-6):
+    """Strobes and flags once rst_n and test_en are both high, whichever rose last."""
+    entry_at = first_rise(time, entry - 0.5 * vdd, 0.0)
+    release_at = first_rise(time, release - 0.5 * vdd, 0.0)
+    start = max(entry_at, release_at)
+    if time[-1] - start < sequence:
+        raise MeasureError(f"the record ends {(time[-1] - start) * 1e9:.3g} ns after the start, "
+                           f"short of {sequence * 1e9:.3g} ns")
+
+    high = strobe > 0.5 * vdd
+    strobes = int(np.count_nonzero(~high[:-1] & high[1:]))
+    figures = {
+        "release_after_entry_us": (release_at - entry_at) * 1e6,
+        "strobes": strobes,
+        "tone_req_flag": 1 if tone_req[-1] > 0.5 * vdd[-1] else 0,
+        "done_flag": 1 if done[-1] > 0.5 * vdd[-1] else 0,
+        "pass_flag": 1 if pass_level[-1] > 0.5 * vdd[-1] else 0,
+    }
+    if figures["done_flag"]:
+        figures["done_ns"] = (first_rise(time, done - 0.5 * vdd, 0.0) - start) * 1e9
+    return figures
+
+
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
@@ -369,6 +393,11 @@ def run(bench, folder, file_name, tone_dbm):
     if bench == "testentry":
         time, table = read_table(path, ["entry", "ref", "vdd"])
         return entry_figures(time, table["entry"], table["ref"], table["vdd"])
+
+    if bench == "testrelease":
+        names = ["entry", "release", "strobe", "tone_req", "done", "pass", "vdd"]
+        time, table = read_table(path, names)
+        return release_figures(time, *(table[name] for name in names))
 
     if bench in ("testmode", "testquiet", "autotone", "autoquiet"):
         names = ["tone", "strobe", "det", "rep", "pass", "vdd"]

@@ -255,6 +255,81 @@ def test_entry_without_test_en_rising_fails():
 
 
 # -----------------------------------------------------------------------------
+# Sequencer start after the entry
+# -----------------------------------------------------------------------------
+
+def release_record(entry_at=1e-6, release_at=5e-6, strobe_edges=(5.2e-6, 5.25e-6, 5.3e-6),
+                   done_at=5.7e-6, stop=7e-6):
+    time = uneven_time(stop, step=2e-9)
+    strobe = np.zeros_like(time)
+    for edge in strobe_edges:
+        strobe[(time >= edge) & (time < edge + 24e-9)] = 1.2
+    done = np.where(time > done_at, 1.2, 0.0)
+    return {
+        "time": time,
+        "entry": np.where(time > entry_at, 1.2, 0.0),
+        "release": np.where(time > release_at, 1.2, 0.0),
+        "strobe": strobe,
+        "tone_req": np.where(time > done_at - 350e-9, 1.2, 0.0),
+        "done": done,
+        "pass": np.zeros_like(time),
+        "vdd": np.full_like(time, 1.2),
+    }
+
+
+RELEASE_COLUMNS = ("entry", "release", "strobe", "tone_req", "done", "pass", "vdd")
+
+
+def release_of(record):
+    return measure.release_figures(record["time"], *(record[name] for name in RELEASE_COLUMNS))
+
+
+def test_release_after_entry_runs_to_done():
+    figures = release_of(release_record())
+    assert figures["strobes"] == 3
+    assert figures["done_flag"] == 1 and figures["tone_req_flag"] == 1 and figures["pass_flag"] == 0
+    assert figures["done_ns"] == pytest.approx(700, abs=3)
+    assert figures["release_after_entry_us"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("entry_at, release_at", [(1e-6, 2e-6), (2e-6, 1e-6)])
+def test_release_counts_from_the_later_rise_in_either_order(entry_at, release_at):
+    record = release_record(entry_at=entry_at, release_at=release_at, strobe_edges=(2.5e-6,),
+                            done_at=2.9e-6, stop=4e-6)
+    figures = release_of(record)
+    assert figures["done_ns"] == pytest.approx(900, abs=3)
+    assert figures["release_after_entry_us"] == pytest.approx((release_at - entry_at) * 1e6, abs=0.01)
+
+
+def test_idle_sequencer_gives_no_strobe_and_no_done():
+    record = release_record(entry_at=1e-6, release_at=0.5e-6, strobe_edges=(), done_at=1.0)
+    figures = release_of(record)
+    assert figures["strobes"] == 0
+    assert figures["done_flag"] == 0 and figures["tone_req_flag"] == 0
+    assert "done_ns" not in figures
+
+
+def test_release_record_shorter_than_a_sequence_fails():
+    with pytest.raises(MeasureError, match="short of"):
+        release_of(release_record(stop=5.5e-6))
+
+
+def test_release_without_rst_n_rising_fails():
+    record = release_record()
+    record["release"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="never rises"):
+        release_of(record)
+
+
+def test_release_table_without_the_done_column_fails(tmp_path):
+    record = release_record()
+    del record["done"]
+    write_table(tmp_path / "testrelease.txt", record)
+    with pytest.raises(MeasureError, match="missing column"):
+        measure.run("testrelease", tmp_path, None, None)
+
+
+# -----------------------------------------------------------------------------
 # Test sequence
 # -----------------------------------------------------------------------------
 

@@ -169,7 +169,9 @@ coils, and `make plots` redraws the pictures of the drawn blocks.
 ## 4. Test pattern
 
 The tester has DC pins, a clock and one CW source at 2.44 GHz. Hold `en`
-high. The default sequence runs as follows, with `autozero` low.
+high. The default sequence runs as follows, with `autozero` low. `en` and
+`test_en` must change only while `rst_n` is low, because the sequencer runs
+only from a reset given with both high.
 
 1. Hold `rst_n` low with `clk` low and raise `test_en`. Coming from normal
    operation, `ref` drifts high on the tester's channel while `test_en` is

@@ -192,7 +192,8 @@ L = Im(-1/Y12)/w and Q = -Im(Y11)/Re(Y11) by `make coil`.
 ### 6.1 Default sequence
 
 The tester needs DC pins, a clock and one CW source at 2.44 GHz. Hold `en`
-high and `autozero` low.
+high and `autozero` low. `en` and `test_en` must change only while `rst_n`
+is low.
 
 1. Hold `rst_n` low with `clk` low and raise `test_en`. Coming from normal
    operation, `ref` has drifted high on the tester's channel and needs up to
@@ -211,14 +212,20 @@ trim code is held at 011010, where the detector and the replica balance.
 
 | Step | Falling edges | What happens |
 |---|---|---|
-| Quiet | 1 to 6 | two idle cycles, then strobes in cycles 3 to 6; any decision of 1 clears the pass condition |
+| Quiet | 1 to 6 | two idle cycles, then strobes in cycles 3 to 6; any decision other than 0 clears the pass condition |
 | Tone request | 6 | `tone_req` rises and stays high |
-| Tone | 7 to 12 | two idle cycles, then strobes in cycles 9 to 12; any decision of 0 clears the pass condition |
+| Tone | 7 to 12 | two idle cycles, then strobes in cycles 9 to 12; any decision other than 1 clears the pass condition |
 | Done | 13 | `pass` is latched and `done` rises; both hold until reset |
 
 `en`, `rst_n` or `test_en` low resets `tone_req`, `pass` and `done` at once.
 The reset also masks the clock gate's output, so a strobe under way when
-reset arrives ends at once; its decision is ignored.
+reset arrives ends at once; its decision is ignored. The sequencer runs only
+from a reset during which `en` and `test_en` were both high, in either order
+of rising. After `en` or `test_en` has been low, the sequencer stays in reset
+until `rst_n` has been low again with both high, so that a sequence never
+restarts on a bias that is still waking up. An unresolved decision, which
+only a simulation can give, counts as a failing one in the quiet and the
+tone strobes alike.
 
 ### 6.2 Auto-zeroed sequence
 
@@ -422,7 +429,10 @@ The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). Its
 flops take the falling edge of `clk`. The strobe is made by the kit's latch
 clock gate `sg13g2_lgcp_1`, whose output passes an `sg13g2_and2_1` with the
 internal reset, so that `strobe` is low from the moment `en`, `rst_n` or
-`test_en` falls. In every transistor bench it runs in Icarus through
+`test_en` falls. The kit's latch with reset `sg13g2_dllrq_1` arms the
+sequencer: it is transparent while `rst_n` is low and cleared while `en` or
+`test_en` is low, and the internal reset lasts until it holds 1 at the
+release of `rst_n`. In every transistor bench it runs in Icarus through
 d_cosim, compiled with the kit's Verilog cell models, and its outputs leave
 through the kit's transistor-level cells (section 2).
 
@@ -446,6 +456,17 @@ auto-zeroed sequence the model's comparator carries offsets of +-5 and
 the code and must fail. The reset test (`tb/reset_tb.sv`) starts 24 trials
 from unknown or scrambled states with a fixed seed and fails on any unknown
 output from the moment reset is asserted.
+
+The entry into the test mode has cases of its own. `test_en` or `en`
+raised 1 us after `rst_n` fell, in both sequences, must run to `done` with
+the flag of a healthy part. `en` and `test_en` raised with `rst_n` high,
+from normal operation or after a drop in the middle of a sequence, must
+leave every output at its reset value and give no strobe for 32 cycles of
+`clk`. A decision held unknown or floating over a whole sequence, over the
+quiet strobes or the zeroing alone, or over the tone strobes alone must
+never set `pass`. In the reset test, a trial that holds `en` or `test_en`
+low through the reset raises it after the release, where the outputs must
+stay at their reset values, and then again under a second reset.
 
 The sequencer goes through the kit's stock OpenROAD flow onto sg13g2_stdcell
 by `flow/run.sh`, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
