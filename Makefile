@@ -93,6 +93,7 @@ SPREAD   := -30,-31,-32,-33,-34,-35,-36
 PATCHED  := tests/patched.sh
 
 .PHONY: review crossings tripgain tripspread mismatch entry release iip3levels slips startup-faults \
+        leakage \
         vddstep offset \
         model-records curves sheet
 
@@ -176,12 +177,26 @@ slips: all
 	  signoff sim $(CONFIG) ac testmode testquiet --corner tt,ss_hot --samples 0 --schematic \
 	    --out ../out
 
-# the start-up watch with the Vgs/R loop cut, which must fail; the loop's
-# missing start-up device is a fault of the sign-off run, caught by the
-# wake-up row
+# The start-up watch with the Vgs/R loop cut, and the wake-up with the
+# constant-gm loop's start-up device left out, drawn and extracted; both must
+# fail. The Vgs/R loop's missing start-up device is a fault of the sign-off
+# run, caught by the wake-up row.
 startup-faults: all
 	! $(PATCHED) tests/faults/bias_loop_cut.patch $(REVIEW)/startup-loop_cut \
 	  signoff sim $(CONFIG) startup --corner tt,ss_cold --schematic --out ../out
+	! $(PATCHED) tests/faults/bias_no_startup_gm.patch $(REVIEW)/startup-no_startup_gm \
+	  signoff sim $(CONFIG) wakeup --corner tt,ss_cold --out ../out
+
+# Standard-cell leakage of the routed sequencer from the kit's slow Liberty at
+# 1.08 V and 125 C, above the hottest corner, for the power-down current
+LEAKAGE_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+ROUTED          := $(REVIEW)/leakage/results/ihp-sg13g2/sequencer/base
+
+leakage:
+	bash flow/run.sh $(REVIEW)/leakage
+	LEAKAGE_LIBERTY=$(LEAKAGE_LIBERTY) LEAKAGE_ODB=$(ROUTED)/6_final.odb \
+	  LEAKAGE_SPEF=$(ROUTED)/6_final.spef SEQUENCER_SDC=flow/sequencer.sdc \
+	  openroad -exit -no_init -threads 1 flow/leakage.tcl
 
 # Long records on the real-number model at every corner: compression, IM3
 # against level, and the trip gain against tone level. The model bench makes

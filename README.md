@@ -157,10 +157,11 @@ make test       # unit tests, the rules, then signoff run on every configuration
 
 The design-review runs, outside CI, are `make review` (vdd impedance,
 comparator trip point, late tone), `make crossings`, `make tripgain`,
-`make tripspread`, `make mismatch`, `make entry`, `make iip3levels`,
-`make slips`, `make startup-faults`, `make vddstep` (a 5 mV supply step
-after the reading, both sequences) and `make offset` (the comparator's trip
-point over 20 samples). The records too long for CI run on
+`make tripspread`, `make mismatch`, `make entry`, `make release` (the
+sequencer's start after the entry), `make iip3levels`, `make slips`,
+`make startup-faults`, `make vddstep` (a 5 mV supply step after the reading,
+both sequences), `make offset` (the comparator's trip point over 20 samples)
+and `make leakage` (the routed sequencer's cell leakage at 125 C). The records too long for CI run on
 the real-number model with `make model-records`, and `make sheet` and
 `make curves` make the datasheet's table and curves; their results are kept
 in `doc/records/` and `doc/plots/`. `make coil` prints L and Q of the three

@@ -171,6 +171,25 @@ worst-case passives, over the 1 uA target: M1, whose cascode stays on with
 its gate fed from vdd, leaks 0.73 uA there. The wake-up is at most 1.29 us at
 the crossings. Section 11 lists the miss.
 
+The simulated sequencer draws nothing from vdd, so the leakage of its
+standard cells is added from the kit's Liberty. OpenROAD's power report on
+the routed sequencer with the slow Liberty at 1.08 V and 125 C, above every
+corner's temperature, gives 134.7 nW of cell leakage, which is 0.125 uA from
+vdd (`make leakage`, routed design, each cell's state-dependent leakage
+weighted by OpenSTA's default state probabilities). With it the largest
+supply current with `en` low at the four corners becomes 0.273 uA at ss_hot
+(0.148 uA simulated and 0.125 uA of cell leakage).
+
+With the start-up device of either bias loop left out, in the schematic and
+the drawing alike, that loop stays at zero current after `en` rises and the
+wake-up row fails. For the Vgs/R loop (M18) this is a planted fault of the
+sign-off run. For the constant-gm loop (M7) it ran once by `make
+startup-faults` on the extracted bias: at tt the loop's resistor still holds
+only 2.4 uV 7 us after `en` rose and the amplifier carries 12.6 nA, so the
+wake-up reads 7.0 us, the whole record, and at ss_cold the amplifier's
+current is still decaying from a few nA at the end of the record, which the
+measurement refuses as unsettled.
+
 ## 5. Coils
 
 Every coil is a lumped pi model held outside the drawn core: series Ls, Rs
@@ -226,6 +245,13 @@ until `rst_n` has been low again with both high, so that a sequence never
 restarts on a bias that is still waking up. An unresolved decision, which
 only a simulation can give, counts as a failing one in the quiet and the
 tone strobes alike.
+
+The transistor bench `testrelease` runs the pattern's entry without a tone
+(`make release`, extracted core, ss_cold and ff_cold). With `rst_n` released
+4 us after `test_en` rose, the comparator gets its eight strobes and `done`
+rises 675 ns after the release at both corners. With `test_en` raised 0.5 us
+after the release while `clk` runs, no strobe, `tone_req` or `done` follows
+in the next 2 us.
 
 ### 6.2 Auto-zeroed sequence
 
@@ -585,6 +611,9 @@ Every figure above names the run that made it, from the list below.
 | Comparator offset | `make offset` | section 11 |
 | Coils | `make coil` | section 5 |
 | Test entry | `make entry` | sections 2 and 6.1 |
+| Sequencer start after the entry | `make release` | section 6.1 |
+| Sequencer leakage | `make leakage` | section 4.2 |
+| Start-up faults | `make startup-faults` | section 4.2 |
 | Mismatch | `make mismatch VIEW=--schematic` | section 4 |
 | Crossings | `make crossings` | sections 3 and 4.2 |
 | Rules | `make rules` | section 9 |
