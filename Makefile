@@ -92,8 +92,8 @@ TONES    := -28,-30,-32,-34
 comma    := ,
 PATCHED  := tests/patched.sh
 
-.PHONY: review crossings tripgain tripspread tripcorners mismatch entry iip3levels slips startup-faults \
-        vddstep offset views \
+.PHONY: review crossings tripgain tripspread tripcorners mismatch entry release iip3levels slips \
+        startup-faults leakage vddstep offset views \
         model-records curves sheet
 
 # runs that no row judges, at every corner
@@ -171,6 +171,13 @@ views: all layout
 entry: all layout
 	signoff sim $(CONFIG) testentry --corner ss_cold,ff_cold --out $(REVIEW)/entry
 
+# The sequencer after the entry: rst_n released 4 us after test_en rises,
+# which must run to done, and test_en raised 0.5 us after the release with
+# clk running, which must give no strobe. No tone is applied, so pass stays 0.
+release: all layout
+	signoff sim $(CONFIG) testrelease --corner ss_cold,ff_cold --at t_release=5u,0.5u \
+	  --out $(REVIEW)/release
+
 # the intercept read at two tone levels
 iip3levels: all layout
 	signoff sim $(CONFIG) iip3 --corner tt,ss_cold --samples 0 --at tone_dbm=-30,-40 $(VIEW) \
@@ -190,12 +197,26 @@ slips: all
 	  signoff sim $(CONFIG) ac testmode testquiet --corner tt,ss_hot --samples 0 --schematic \
 	    --out ../out
 
-# the start-up watch with the Vgs/R loop cut, which must fail; the loop's
-# missing start-up device is a fault of the sign-off run, caught by the
-# wake-up row
+# The start-up watch with the Vgs/R loop cut, and the wake-up with the
+# constant-gm loop's start-up device left out, drawn and extracted; both must
+# fail. The Vgs/R loop's missing start-up device is a fault of the sign-off
+# run, caught by the wake-up row.
 startup-faults: all
 	! $(PATCHED) tests/faults/bias_loop_cut.patch $(REVIEW)/startup-loop_cut \
 	  signoff sim $(CONFIG) startup --corner tt,ss_cold --schematic --out ../out
+	! $(PATCHED) tests/faults/bias_no_startup_gm.patch $(REVIEW)/startup-no_startup_gm \
+	  signoff sim $(CONFIG) wakeup --corner tt,ss_cold --out ../out
+
+# Standard-cell leakage of the routed sequencer from the kit's slow Liberty at
+# 1.08 V and 125 C, above the hottest corner, for the power-down current
+LEAKAGE_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+ROUTED          := $(REVIEW)/leakage/results/ihp-sg13g2/sequencer/base
+
+leakage:
+	bash flow/run.sh $(REVIEW)/leakage
+	LEAKAGE_LIBERTY=$(LEAKAGE_LIBERTY) LEAKAGE_ODB=$(ROUTED)/6_final.odb \
+	  LEAKAGE_SPEF=$(ROUTED)/6_final.spef SEQUENCER_SDC=flow/sequencer.sdc \
+	  openroad -exit -no_init -threads 1 flow/leakage.tcl
 
 # Long records on the real-number model at every corner: compression, IM3
 # against level, and the trip gain against tone level. The model bench makes

@@ -157,10 +157,11 @@ make test       # unit tests, the rules, then signoff run on every configuration
 
 The design-review runs, outside CI, are `make review` (vdd impedance,
 comparator trip point, late tone), `make crossings`, `make tripgain`,
-`make tripspread`, `make mismatch`, `make entry`, `make iip3levels`,
-`make slips`, `make startup-faults`, `make vddstep` (a 5 mV supply step
-after the reading, both sequences) and `make offset` (the comparator's trip
-point over 20 samples). The records too long for CI run on
+`make tripspread`, `make mismatch`, `make entry`, `make release` (the
+sequencer's start after the entry), `make iip3levels`, `make slips`,
+`make startup-faults`, `make vddstep` (a 5 mV supply step after the reading,
+both sequences), `make offset` (the comparator's trip point over 20 samples)
+and `make leakage` (the routed sequencer's cell leakage at 125 C). The records too long for CI run on
 the real-number model with `make model-records`, and `make sheet` and
 `make curves` make the datasheet's table and curves; their results are kept
 in `doc/records/` and `doc/plots/`. `make coil` prints L and Q of the three
@@ -169,7 +170,9 @@ coils, and `make plots` redraws the pictures of the drawn blocks.
 ## 4. Test pattern
 
 The tester has DC pins, a clock and one CW source at 2.44 GHz. Hold `en`
-high. The default sequence runs as follows, with `autozero` low.
+high. The default sequence runs as follows, with `autozero` low. `en` and
+`test_en` must change only while `rst_n` is low, because the sequencer runs
+only from a reset given with both high.
 
 1. Hold `rst_n` low with `clk` low and raise `test_en`. Coming from normal
    operation, `ref` drifts high on the tester's channel while `test_en` is

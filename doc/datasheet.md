@@ -171,6 +171,25 @@ worst-case passives, over the 1 uA target: M1, whose cascode stays on with
 its gate fed from vdd, leaks 0.73 uA there. The wake-up is at most 1.29 us at
 the crossings. Section 11 lists the miss.
 
+The simulated sequencer draws nothing from vdd, so the leakage of its
+standard cells is added from the kit's Liberty. OpenROAD's power report on
+the routed sequencer with the slow Liberty at 1.08 V and 125 C, above every
+corner's temperature, gives 134.7 nW of cell leakage, which is 0.125 uA from
+vdd (`make leakage`, routed design, each cell's state-dependent leakage
+weighted by OpenSTA's default state probabilities). With it the largest
+supply current with `en` low at the four corners becomes 0.273 uA at ss_hot
+(0.148 uA simulated and 0.125 uA of cell leakage).
+
+With the start-up device of either bias loop left out, in the schematic and
+the drawing alike, that loop stays at zero current after `en` rises and the
+wake-up row fails. For the Vgs/R loop (M18) this is a planted fault of the
+sign-off run. For the constant-gm loop (M7) it ran once by `make
+startup-faults` on the extracted bias: at tt the loop's resistor still holds
+only 2.4 uV 7 us after `en` rose and the amplifier carries 12.6 nA, so the
+wake-up reads 7.0 us, the whole record, and at ss_cold the amplifier's
+current is still decaying from a few nA at the end of the record, which the
+measurement refuses as unsettled.
+
 ## 5. Coils
 
 Every coil is a lumped pi model held outside the drawn core: series Ls, Rs
@@ -192,7 +211,8 @@ L = Im(-1/Y12)/w and Q = -Im(Y11)/Re(Y11) by `make coil`.
 ### 6.1 Default sequence
 
 The tester needs DC pins, a clock and one CW source at 2.44 GHz. Hold `en`
-high and `autozero` low.
+high and `autozero` low. `en` and `test_en` must change only while `rst_n`
+is low.
 
 1. Hold `rst_n` low with `clk` low and raise `test_en`. Coming from normal
    operation, `ref` has drifted high on the tester's channel and needs up to
@@ -211,14 +231,27 @@ trim code is held at 011010, where the detector and the replica balance.
 
 | Step | Falling edges | What happens |
 |---|---|---|
-| Quiet | 1 to 6 | two idle cycles, then strobes in cycles 3 to 6; any decision of 1 clears the pass condition |
+| Quiet | 1 to 6 | two idle cycles, then strobes in cycles 3 to 6; any decision other than 0 clears the pass condition |
 | Tone request | 6 | `tone_req` rises and stays high |
-| Tone | 7 to 12 | two idle cycles, then strobes in cycles 9 to 12; any decision of 0 clears the pass condition |
+| Tone | 7 to 12 | two idle cycles, then strobes in cycles 9 to 12; any decision other than 1 clears the pass condition |
 | Done | 13 | `pass` is latched and `done` rises; both hold until reset |
 
 `en`, `rst_n` or `test_en` low resets `tone_req`, `pass` and `done` at once.
 The reset also masks the clock gate's output, so a strobe under way when
-reset arrives ends at once; its decision is ignored.
+reset arrives ends at once; its decision is ignored. The sequencer runs only
+from a reset during which `en` and `test_en` were both high, in either order
+of rising. After `en` or `test_en` has been low, the sequencer stays in reset
+until `rst_n` has been low again with both high, so that a sequence never
+restarts on a bias that is still waking up. An unresolved decision, which
+only a simulation can give, counts as a failing one in the quiet and the
+tone strobes alike.
+
+The transistor bench `testrelease` runs the pattern's entry without a tone
+(`make release`, extracted core, ss_cold and ff_cold). With `rst_n` released
+4 us after `test_en` rose, the comparator gets its eight strobes and `done`
+rises 675 ns after the release at both corners. With `test_en` raised 0.5 us
+after the release while `clk` runs, no strobe, `tone_req` or `done` follows
+in the next 2 us.
 
 ### 6.2 Auto-zeroed sequence
 
@@ -422,7 +455,10 @@ The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). Its
 flops take the falling edge of `clk`. The strobe is made by the kit's latch
 clock gate `sg13g2_lgcp_1`, whose output passes an `sg13g2_and2_1` with the
 internal reset, so that `strobe` is low from the moment `en`, `rst_n` or
-`test_en` falls. In every transistor bench it runs in Icarus through
+`test_en` falls. The kit's latch with reset `sg13g2_dllrq_1` arms the
+sequencer: it is transparent while `rst_n` is low and cleared while `en` or
+`test_en` is low, and the internal reset lasts until it holds 1 at the
+release of `rst_n`. In every transistor bench it runs in Icarus through
 d_cosim, compiled with the kit's Verilog cell models, and its outputs leave
 through the kit's transistor-level cells (section 2).
 
@@ -446,6 +482,17 @@ auto-zeroed sequence the model's comparator carries offsets of +-5 and
 the code and must fail. The reset test (`tb/reset_tb.sv`) starts 24 trials
 from unknown or scrambled states with a fixed seed and fails on any unknown
 output from the moment reset is asserted.
+
+The entry into the test mode has cases of its own. `test_en` or `en`
+raised 1 us after `rst_n` fell, in both sequences, must run to `done` with
+the flag of a healthy part. `en` and `test_en` raised with `rst_n` high,
+from normal operation or after a drop in the middle of a sequence, must
+leave every output at its reset value and give no strobe for 32 cycles of
+`clk`. A decision held unknown or floating over a whole sequence, over the
+quiet strobes or the zeroing alone, or over the tone strobes alone must
+never set `pass`. In the reset test, a trial that holds `en` or `test_en`
+low through the reset raises it after the release, where the outputs must
+stay at their reset values, and then again under a second reset.
 
 The sequencer goes through the kit's stock OpenROAD flow onto sg13g2_stdcell
 by `flow/run.sh`, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
@@ -564,6 +611,9 @@ Every figure above names the run that made it, from the list below.
 | Comparator offset | `make offset` | section 11 |
 | Coils | `make coil` | section 5 |
 | Test entry | `make entry` | sections 2 and 6.1 |
+| Sequencer start after the entry | `make release` | section 6.1 |
+| Sequencer leakage | `make leakage` | section 4.2 |
+| Start-up faults | `make startup-faults` | section 4.2 |
 | Mismatch | `make mismatch VIEW=--schematic` | section 4 |
 | Crossings | `make crossings` | sections 3 and 4.2 |
 | Rules | `make rules` | section 9 |
