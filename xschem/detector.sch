@@ -21,8 +21,9 @@ C {iopin.sym} -400 -180 0 1 {name=p9 lab=code2}
 C {iopin.sym} -400 -140 0 1 {name=p10 lab=code3}
 C {iopin.sym} -400 -100 0 1 {name=p11 lab=code4}
 C {iopin.sym} -400 -60 0 1 {name=p12 lab=code5}
-C {iopin.sym} -400 -20 0 1 {name=p13 lab=vdd}
-C {iopin.sym} -400 20 0 1 {name=p14 lab=vss}
+C {iopin.sym} -400 -20 0 1 {name=p13 lab=code6}
+C {iopin.sym} -400 20 0 1 {name=p14 lab=vdd}
+C {iopin.sym} -400 60 0 1 {name=p15 lab=vss}
 
 T {detector follower} 0 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1
@@ -70,7 +71,7 @@ C {lab_pin.sym} 180 -250 0 0 {name=l6 sig_type=std_logic lab=gate_det}
 C {lab_pin.sym} 220 -220 0 0 {name=l7 sig_type=std_logic lab=source_det}
 C {lab_pin.sym} 220 -250 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {20 um2 for matching,
-weak inversion at 8 uA} 240 -320 0 0 0.2 0.2 {}
+weak inversion at 8.5 uA} 240 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -150 0 0 {name=C3
 model=cap_cmim
 w=18e-6
@@ -82,14 +83,14 @@ T {hold cap, limits the
 C {lab_pin.sym} 300 -180 0 0 {name=l9 sig_type=std_logic lab=source_det}
 C {lab_pin.sym} 300 -120 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -50 0 0 {name=M3
-l=4.25u
+l=4.5u
 w=3u
-ng=10
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-T {0.7 of M20, about 5.6 uA, the sink
-at code 0. Fingers of 0.3 um as in the
+T {about 5.5 uA at tt, the sink at
+code 0. Fingers of 0.2 um as in the
 DAC units, so that the ratio holds} 240 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -80 0 0 {name=l11 sig_type=std_logic lab=source_det}
 C {lab_pin.sym} 180 -50 0 0 {name=l12 sig_type=std_logic lab=vb}
@@ -103,8 +104,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 T {sink and DAC off while en is
-low. 4 um keeps the code-dependent
-drop under 2 mV} 240 40 0 0 0.2 0.2 {}
+low. It carries all 127 units at
+every code, so its drop is fixed} 240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 70 0 0 {name=l15 sig_type=std_logic lab=sink_det}
 C {lab_pin.sym} 180 100 0 0 {name=l16 sig_type=std_logic lab=en}
 C {lab_pin.sym} 220 130 0 0 {name=l17 sig_type=std_logic lab=vss}
@@ -133,7 +134,7 @@ C {lab_pin.sym} 500 -180 0 0 {name=l21 sig_type=std_logic lab=det}
 C {lab_pin.sym} 500 -120 0 0 {name=l22 sig_type=std_logic lab=vss}
 
 T {replica follower} 800 -560 0 0 0.3 0.3 {}
-T {every device matches its twin in the detector half} 800 -520 0 0 0.2 0.2 {}
+T {every device matches its twin in the detector half, except M6} 800 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -400 0 0 {name=C2
 model=cap_cmim
 w=13e-6
@@ -180,9 +181,9 @@ spiceprefix=X}
 C {lab_pin.sym} 1100 -180 0 0 {name=l39 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1100 -120 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -50 0 0 {name=M4
-l=4.25u
+l=4.5u
 w=3u
-ng=10
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -192,11 +193,14 @@ C {lab_pin.sym} 1020 -20 0 0 {name=l43 sig_type=std_logic lab=sink_rep}
 C {lab_pin.sym} 1020 -50 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M6
 l=0.13u
-w=4u
+w=2.6u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
+T {2.6 um, two thirds of M5 for about two
+thirds of its current, so both sinks drop
+alike and det meets rep at code 52} 1040 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 70 0 0 {name=l45 sig_type=std_logic lab=sink_rep}
 C {lab_pin.sym} 980 100 0 0 {name=l46 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1020 130 0 0 {name=l47 sig_type=std_logic lab=vss}
@@ -270,8 +274,8 @@ C {lab_pin.sym} 180 820 0 0 {name=l103b sig_type=std_logic lab=code0_b}
 C {lab_pin.sym} 220 850 0 0 {name=l103c sig_type=std_logic lab=dac0}
 C {lab_pin.sym} 220 820 0 0 {name=l103d sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MU0
-l=32.3u
-w=0.3u
+l=37.6u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -326,8 +330,8 @@ C {lab_pin.sym} 580 820 0 0 {name=l108b sig_type=std_logic lab=code1_b}
 C {lab_pin.sym} 620 850 0 0 {name=l108c sig_type=std_logic lab=dac1}
 C {lab_pin.sym} 620 820 0 0 {name=l108d sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MU1
-l=32.3u
-w=0.6u
+l=37.6u
+w=0.4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -382,8 +386,8 @@ C {lab_pin.sym} 980 820 0 0 {name=l113b sig_type=std_logic lab=code2_b}
 C {lab_pin.sym} 1020 850 0 0 {name=l113c sig_type=std_logic lab=dac2}
 C {lab_pin.sym} 1020 820 0 0 {name=l113d sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MU2
-l=32.3u
-w=1.2u
+l=37.6u
+w=0.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -438,8 +442,8 @@ C {lab_pin.sym} 1380 820 0 0 {name=l118b sig_type=std_logic lab=code3_b}
 C {lab_pin.sym} 1420 850 0 0 {name=l118c sig_type=std_logic lab=dac3}
 C {lab_pin.sym} 1420 820 0 0 {name=l118d sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MU3
-l=32.3u
-w=2.4u
+l=37.6u
+w=1.6u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -494,8 +498,8 @@ C {lab_pin.sym} 1780 820 0 0 {name=l123b sig_type=std_logic lab=code4_b}
 C {lab_pin.sym} 1820 850 0 0 {name=l123c sig_type=std_logic lab=dac4}
 C {lab_pin.sym} 1820 820 0 0 {name=l123d sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MU4
-l=32.3u
-w=4.8u
+l=37.6u
+w=3.2u
 ng=16
 m=1
 model=sg13_lv_nmos
@@ -550,8 +554,8 @@ C {lab_pin.sym} 2180 820 0 0 {name=l128b sig_type=std_logic lab=code5_b}
 C {lab_pin.sym} 2220 850 0 0 {name=l128c sig_type=std_logic lab=dac5}
 C {lab_pin.sym} 2220 820 0 0 {name=l128d sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MU5
-l=32.3u
-w=9.6u
+l=37.6u
+w=6.4u
 ng=32
 m=1
 model=sg13_lv_nmos
@@ -561,41 +565,98 @@ C {lab_pin.sym} 1980 1000 0 0 {name=l129b sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2020 1030 0 0 {name=l129c sig_type=std_logic lab=sink_det}
 C {lab_pin.sym} 2020 1000 0 0 {name=l129d sig_type=std_logic lab=vss}
 T {32 units} 2040 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MI6P
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 0 {name=l130a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 600 0 0 {name=l130b sig_type=std_logic lab=code6}
+C {lab_pin.sym} 2420 630 0 0 {name=l130c sig_type=std_logic lab=code6_b}
+C {lab_pin.sym} 2420 600 0 0 {name=l130d sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=MI6N
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2420 670 0 0 {name=l131a sig_type=std_logic lab=code6_b}
+C {lab_pin.sym} 2380 700 0 0 {name=l131b sig_type=std_logic lab=code6}
+C {lab_pin.sym} 2420 730 0 0 {name=l131c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 700 0 0 {name=l131d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 820 0 0 {name=MS6
+l=0.13u
+w=16u
+ng=64
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2420 790 0 0 {name=l132a sig_type=std_logic lab=source_det}
+C {lab_pin.sym} 2380 820 0 0 {name=l132b sig_type=std_logic lab=code6}
+C {lab_pin.sym} 2420 850 0 0 {name=l132c sig_type=std_logic lab=dac6}
+C {lab_pin.sym} 2420 820 0 0 {name=l132d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 820 0 0 {name=MD6
+l=0.13u
+w=16u
+ng=64
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2620 790 0 0 {name=l133a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2580 820 0 0 {name=l133b sig_type=std_logic lab=code6_b}
+C {lab_pin.sym} 2620 850 0 0 {name=l133c sig_type=std_logic lab=dac6}
+C {lab_pin.sym} 2620 820 0 0 {name=l133d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=MU6
+l=37.6u
+w=12.8u
+ng=64
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 0 {name=l134a sig_type=std_logic lab=dac6}
+C {lab_pin.sym} 2380 1000 0 0 {name=l134b sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2420 1030 0 0 {name=l134c sig_type=std_logic lab=sink_det}
+C {lab_pin.sym} 2420 1000 0 0 {name=l134d sig_type=std_logic lab=vss}
+T {64 units} 2440 1040 0 0 0.2 0.2 {}
 T {Steering switches are 0.25 um wide per unit
 in fingers of 0.25 um, so every leg sees the
 same drop and its units the same Vds} 40 1120 0 0 0.2 0.2 {}
-T {Unit finger 0.3 um / 32.3 um. 9.7 um2 keeps each
-unit within about 1%, so the MSB step stays monotonic.
-Each leg is one device of 2^k such fingers, whose
+T {Unit finger 0.2 um / 37.6 um, 7.5 um2 (1.4 mV of Vth
+sigma). Each leg is one device of 2^k such fingers, whose
 mismatch draw carries the leg's whole area.
-The span of 2.05 in current gives the range at
--40 C and the mean LSB at 85 C} 40 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 820 0 0 {name=MS6
+127 units span 2.3 times M3's current at tt (2.2 at
+ff_cold), so codes 1 and 126 reach +-9.4 mV at -40 C
+while the largest step, at code 0, stays near 0.34 mV
+at 85 C. Six bits could not give both} 40 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 820 0 0 {name=MSR
 l=0.13u
-w=6.5u
-ng=26
+w=13u
+ng=52
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 2520 790 0 0 {name=l130a sig_type=std_logic lab=ref}
-C {lab_pin.sym} 2480 820 0 0 {name=l130b sig_type=std_logic lab=en}
-C {lab_pin.sym} 2520 850 0 0 {name=l130c sig_type=std_logic lab=fix_rep}
-C {lab_pin.sym} 2520 820 0 0 {name=l130d sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1000 0 0 {name=MR
-l=32.3u
-w=7.8u
-ng=26
+C {lab_pin.sym} 2920 790 0 0 {name=l135a sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2880 820 0 0 {name=l135b sig_type=std_logic lab=en}
+C {lab_pin.sym} 2920 850 0 0 {name=l135c sig_type=std_logic lab=fix_rep}
+C {lab_pin.sym} 2920 820 0 0 {name=l135d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1000 0 0 {name=MR
+l=37.6u
+w=10.4u
+ng=52
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 2520 970 0 0 {name=l131a sig_type=std_logic lab=fix_rep}
-C {lab_pin.sym} 2480 1000 0 0 {name=l131b sig_type=std_logic lab=vb}
-C {lab_pin.sym} 2520 1030 0 0 {name=l131c sig_type=std_logic lab=sink_rep}
-C {lab_pin.sym} 2520 1000 0 0 {name=l131d sig_type=std_logic lab=vss}
-T {fixed leg of 26 units beside the replica sink,
-so the pair balances at code 26 (011010), the
-centre of the span in log terms, rather than at
-mid-code} 2540 1040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2920 970 0 0 {name=l136a sig_type=std_logic lab=fix_rep}
+C {lab_pin.sym} 2880 1000 0 0 {name=l136b sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2920 1030 0 0 {name=l136c sig_type=std_logic lab=sink_rep}
+C {lab_pin.sym} 2920 1000 0 0 {name=l136d sig_type=std_logic lab=vss}
+T {fixed leg of 52 units beside the replica sink,
+so the pair balances at code 52 (0110100), near
+the centre of the span in log terms, where codes
+1 and 126 reach equal distances at ff_cold} 2940 1040 0 0 0.2 0.2 {}
 
 T {estimated wire load} 0 220 0 0 0.3 0.3 {}
 C {capa.sym} 0 320 0 0 {name=Cw1
@@ -648,3 +709,8 @@ m=1
 value=3f}
 C {lab_pin.sym} 1080 290 0 0 {name=lw79 sig_type=std_logic lab=code5}
 C {lab_pin.sym} 1080 350 0 0 {name=lw80 sig_type=std_logic lab=vss}
+C {capa.sym} 1200 320 0 0 {name=Cw11
+m=1
+value=3f}
+C {lab_pin.sym} 1200 290 0 0 {name=lw81 sig_type=std_logic lab=code6}
+C {lab_pin.sym} 1200 350 0 0 {name=lw82 sig_type=std_logic lab=vss}
