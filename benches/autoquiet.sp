@@ -7,7 +7,7 @@ Auto-zeroed test mode with the tone never started
 * Auto-zeroed sequence
 * -----------------------------------------------------------------------------
 
-.param first_burst  = 12
+.param first_burst  = 21
 .param second_burst = 7
 .param auto         = 1
 .param step_before  = 0

@@ -10,7 +10,7 @@ Auto-zeroed test mode with a -25 dBm tone started in a clock pause
 * ref is forced at its reading while the zeroing strobes trim the detector.
 * In the pause the tester adds the 10 mV step, then starts the tone 30 ns
 * later, once rep has followed the step.
-.param first_burst  = 12
+.param first_burst  = 21
 .param second_burst = 7
 .param auto         = 1
 .param step_before  = 0

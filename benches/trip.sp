@@ -11,9 +11,9 @@ vdd    vdd    0      {vdd}
 ven    en     0      {vdd}
 xbias  vbias  vbuf   vdet   en     vdd    0      bias
 vin    in     0      {vdd-0.1}
-* trim code at the balance that the default sequence holds (011010)
+* trim code at the balance that the default sequence holds (0110100)
 xdet   in     det    rep    ref    vdet   en
-+      0      en     0      en     en     0      vdd    0      detector
++      0      0      en     0      en     en     0      vdd    0      detector
 xcmp   det    rep    strobe q      vdd    0      comparator
 
 * -----------------------------------------------------------------------------

@@ -241,9 +241,9 @@ def detector_deck(includes, dc, impedance, low_amp, high_amp):
     start = QUIET_END
     body = SUPPLY + """
 xbias   vbias   vbuf    vdet    vdd     vdd     0       bias
-* trim code at the balance that the default sequence holds (011010)
+* trim code at the balance that the default sequence holds (0110100)
 xdet    node    det     rep     ref     vdet    vdd
-+       0       vdd     0       vdd     vdd     0       vdd     0       detector
++       0       0       vdd     0       vdd     vdd     0       vdd     0       detector
 xcmp    det     rep     0       q       vdd     0       comparator
 rchan   ref     channel 100
 cchan   channel 0       50p

@@ -15,7 +15,7 @@ module sequencer (
     output logic       tone_req,
     output logic       pass,
     output logic       done,
-    output logic [5:0] code
+    output logic [6:0] code
 );
 
     // -------------------------------------------------------------------------
@@ -29,18 +29,19 @@ module sequencer (
     localparam logic [4:0] TONE_LAST     = 5'd12;
     localparam logic [4:0] DONE_EDGE     = 5'd13;
 
-    // auto-zeroed sequence, one zeroing decision every second edge
-    localparam logic [4:0] ZERO_FIRST    = 5'd2;
-    localparam logic [4:0] ZERO_LAST     = 5'd12;
-    localparam logic [4:0] AZ_TONE_FIRST = 5'd15;
-    localparam logic [4:0] AZ_TONE_LAST  = 5'd18;
-    localparam logic [4:0] AZ_DONE_EDGE  = 5'd19;
+    // auto-zeroed sequence, one zeroing decision every third edge
+    localparam logic [4:0] ZERO_FIRST    = 5'd3;
+    localparam logic [4:0] ZERO_LAST     = 5'd21;
+    localparam logic [4:0] ZERO_CYCLES   = 5'd3;
+    localparam logic [4:0] AZ_TONE_FIRST = 5'd24;
+    localparam logic [4:0] AZ_TONE_LAST  = 5'd27;
+    localparam logic [4:0] AZ_DONE_EDGE  = 5'd28;
 
-    // The SAR starts at mid-scale. The pair balances at code 26, because the
+    // The SAR starts at mid-scale. The pair balances at code 52, because the
     // trim moves det by the log of the sink ratio, so the default sequence
     // holds that code.
-    localparam logic [5:0] MID_SCALE     = 6'b100000;
-    localparam logic [5:0] BALANCE       = 6'b011010;
+    localparam logic [6:0] MID_SCALE     = 7'b1000000;
+    localparam logic [6:0] BALANCE       = 7'b0110100;
 
     logic       reset_n;
     logic [4:0] edge_count;
@@ -50,8 +51,8 @@ module sequencer (
     logic       next_strobe;
     logic       strobe_en;
     logic       failed;
-    logic [5:0] trial;
-    logic [5:0] trim;
+    logic [6:0] trial;
+    logic [6:0] trim;
     logic       gated_clock;
 
     // rst_n, test_en or en low holds the sequencer in reset
@@ -65,7 +66,8 @@ module sequencer (
 
     always_comb begin
         if (zeroing_now)
-            next_strobe = (next_count >= ZERO_FIRST - 5'd1 && next_count < ZERO_LAST && next_count[0])
+            next_strobe = (next_count >= ZERO_FIRST - 5'd1 && next_count < ZERO_LAST
+                           && (next_count - (ZERO_FIRST - 5'd1)) % ZERO_CYCLES == 5'd0)
                        || (next_count >= AZ_TONE_FIRST - 5'd1 && next_count < AZ_TONE_LAST);
         else
             next_strobe = (next_count >= QUIET_FIRST - 5'd1 && next_count < QUIET_LAST)
@@ -116,7 +118,7 @@ module sequencer (
 
             // A code at either end means an offset beyond the trim's range
             if (next_count == (zeroing_now ? AZ_DONE_EDGE : DONE_EDGE)) begin
-                pass <= ~failed & ~(zeroing && (trim == 6'd0 || trim == 6'd63));
+                pass <= ~failed & ~(zeroing && (trim == 7'd0 || trim == 7'd127));
                 done <= 1'b1;
             end
         end

@@ -20,9 +20,9 @@ xbuf  out    rfout  vbuf   vdd    vss    buffer
 
 * test path
 xdet  out    det    rep    ref    vdet   test_en
-+     code0  code1  code2  code3  code4  code5  vdd  vss  detector
++     code0  code1  code2  code3  code4  code5  code6  vdd  vss  detector
 xcmp  det    rep    strobe decision      vdd      vss  comparator
 xseq  clk    rst_n  test_en  en  autozero  decision  strobe  tone_req  pass  done
-+     code0  code1  code2  code3  code4  code5  vdd  vss  sequencer_cosim
++     code0  code1  code2  code3  code4  code5  code6  vdd  vss  sequencer_cosim
 
 .ends gadtest_lna
