@@ -11,7 +11,7 @@
 module detector_model (
     input  logic       tick,
     input  logic       enable,
-    input  logic [5:0] code,
+    input  logic [6:0] code,
     input  real        node,
     output real        det,
     output real        rep
@@ -24,7 +24,7 @@ module detector_model (
     real tau_ns    = 20.0;
     real threshold = 10e-3;
     real trim_lsb  = 0.0;
-    real balance   = 26.0;
+    real balance   = 52.0;
 
     real history [0:PERIOD_SAMPLES-1];
     real cosine  [0:PERIOD_SAMPLES-1];

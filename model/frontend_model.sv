@@ -8,7 +8,7 @@ module frontend_model (
     input  real        source,
     input  logic       test_en,
     input  logic       strobe,
-    input  logic [5:0] code,
+    input  logic [6:0] code,
     output real        rfout,
     output logic       decision,
     output logic       tick

@@ -29,7 +29,7 @@ module model_bench;
     tone_source    first  (.tick(tick), .enable(tone_on), .source(first_tone));
     tone_source    second (.tick(tick), .enable(tone_on), .source(second_tone));
     frontend_model dut    (.source(source), .test_en(test_en), .strobe(strobe),
-                           .code(6'b100000), .rfout(rfout), .decision(decision),
+                           .code(7'b1000000), .rfout(rfout), .decision(decision),
                            .tick(tick));
 
     always @* source = first_tone + second_tone;

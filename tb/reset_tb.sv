@@ -8,11 +8,11 @@ module reset_tb;
 
     localparam real HALF_NS        = 25.0;         // 20 MHz
     localparam int  TRIALS         = 24;
-    localparam int  SEQUENCE_EDGES = 24;
+    localparam int  SEQUENCE_EDGES = 32;
     localparam int  SEED           = 7;
 
-    localparam logic [5:0] MID_SCALE = 6'b100000;
-    localparam logic [5:0] BALANCE   = 6'b011010;
+    localparam logic [6:0] MID_SCALE = 7'b1000000;
+    localparam logic [6:0] BALANCE   = 7'b0110100;
 
     logic       clk;
     logic       rst_n;
@@ -24,7 +24,7 @@ module reset_tb;
     logic       tone_req;
     logic       pass;
     logic       done;
-    logic [5:0] code;
+    logic [6:0] code;
 
     sequencer dut (.clk(clk), .rst_n(rst_n), .test_en(test_en), .en(en), .autozero(autozero),
                    .decision(decision), .strobe(strobe), .tone_req(tone_req), .pass(pass),
@@ -56,13 +56,13 @@ module reset_tb;
     // Counts every output bit that is x or z, or off its reset value if one
     // is due
     function automatic void check_outputs(check_t mode);
-        logic [9:0] outputs;
-        logic [9:0] reset_values;
+        logic [10:0] outputs;
+        logic [10:0] reset_values;
         if (mode == CHECK_NONE)
             return;
         outputs      = {strobe, tone_req, pass, done, code};
         reset_values = {4'b0000, autozero ? MID_SCALE : BALANCE};
-        for (int k = 0; k < 10; k++)
+        for (int k = 0; k < 11; k++)
             if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1)
                 unknown_outputs++;
             else if (mode == CHECK_RESET && outputs[k] !== reset_values[k])

@@ -29,15 +29,17 @@ module sequencer_tb;
     localparam int  DONE_EDGE        = 13;
     localparam int  QUIET_FIRST      = 3;
     localparam int  TONE_FIRST       = 9;
-    localparam int  AZ_TONE_REQ_EDGE = 12;
-    localparam int  AZ_DONE_EDGE     = 19;
-    localparam int  ZERO_FIRST       = 2;
-    localparam int  AZ_TONE_FIRST    = 15;
+    localparam int  AZ_TONE_REQ_EDGE = 21;
+    localparam int  AZ_DONE_EDGE     = 28;
+    localparam int  ZERO_FIRST       = 3;
+    localparam int  ZERO_STEP        = 3;
+    localparam int  AZ_TONE_FIRST    = 24;
     localparam int  STROBES          = 4;
-    localparam int  ZERO_STROBES     = 6;
+    localparam int  ZERO_STROBES     = 7;
+    localparam int  LAST_CODE        = 127;
 
-    localparam logic [5:0] MID_SCALE = 6'b100000;
-    localparam logic [5:0] BALANCE   = 6'b011010;
+    localparam logic [6:0] MID_SCALE = 7'b1000000;
+    localparam logic [6:0] BALANCE   = 7'b0110100;
 
     // -------------------------------------------------------------------------
     // Part
@@ -45,9 +47,9 @@ module sequencer_tb;
 
     localparam real LOW_GAIN_DB      = 8.0;
     localparam real UPSET_V          = 50e-3;
-    localparam real LSB_LOW          = 0.26e-3;
-    localparam real LSB_MID          = 0.30e-3;
-    localparam real LSB_HIGH         = 0.40e-3;
+    localparam real LSB_LOW          = 0.15e-3;
+    localparam real LSB_MID          = 0.19e-3;
+    localparam real LSB_HIGH         = 0.35e-3;
 
     typedef enum {TONE_IN_PAUSE, TONE_NEVER, TONE_LATE, TONE_EARLY} tone_plan_t;
     typedef enum {DEFAULT_SEQUENCE, AUTO_ZEROED} sequence_t;
@@ -62,7 +64,7 @@ module sequencer_tb;
     logic       tone_req;
     logic       pass;
     logic       done;
-    logic [5:0] code;
+    logic [6:0] code;
     logic       decision;
     logic       tick;
     real        source;
@@ -99,8 +101,8 @@ module sequencer_tb;
     int          done_edge;
     logic        running_pass;
     logic        running_done;
-    logic [5:0]  running_code;
-    logic [5:0]  held_code;
+    logic [6:0]  running_code;
+    logic [6:0]  held_code;
     real         residual;
 
     // comparator offset of the part, and one strobe that decides otherwise
@@ -132,7 +134,7 @@ module sequencer_tb;
     endfunction
 
     // The SAR's first trial with autozero high in reset, the balance without
-    function automatic logic [5:0] reset_code();
+    function automatic logic [6:0] reset_code();
         return autozero ? MID_SCALE : BALANCE;
     endfunction
 
@@ -236,7 +238,7 @@ module sequencer_tb;
         if (mode == AUTO_ZEROED) begin
             tone_req_due = AZ_TONE_REQ_EDGE;
             done_due     = AZ_DONE_EDGE;
-            strobes_due  = cycles(ZERO_FIRST, ZERO_STROBES, 2) | cycles(AZ_TONE_FIRST, STROBES, 1);
+            strobes_due  = cycles(ZERO_FIRST, ZERO_STROBES, ZERO_STEP) | cycles(AZ_TONE_FIRST, STROBES, 1);
         end else begin
             tone_req_due = TONE_REQ_EDGE;
             done_due     = DONE_EDGE;
@@ -289,7 +291,7 @@ module sequencer_tb;
               $sformatf("strobes in the clock cycles of %b", strobes_due),
               $sformatf("%b and %0d other strobes", strobes_seen, stray_strobes));
         check(name, code_error_edge == 0,
-              mode == AUTO_ZEROED ? "a known code, held from tone_req on" : "code = 011010 throughout",
+              mode == AUTO_ZEROED ? "a known code, held from tone_req on" : "code = 0110100 throughout",
               $sformatf("code = %b at falling edge %0d", running_code, code_error_edge));
         if (done_edge == 0)
             seen = $sformatf("no done within %0d falling edges", EDGE_LIMIT);
@@ -335,7 +337,7 @@ module sequencer_tb;
     // det still lies above rep, or at either end of the range
     function automatic int zeroed_code(real offset, real lsb);
         int found = $rtoi($ceil(offset / lsb + real'(BALANCE))) - 1;
-        return found < 0 ? 0 : (found > 63 ? 63 : found);
+        return found < 0 ? 0 : (found > LAST_CODE ? LAST_CODE : found);
     endfunction
 
     task automatic run_zeroing(string name, real offset, real lsb, logic expect_pass, tone_plan_t plan);
@@ -343,14 +345,14 @@ module sequencer_tb;
         bit  in_range;
 
         // a tone during the zeroing lifts det far beyond the range
-        expect_code = (plan == TONE_EARLY) ? 63 : zeroed_code(offset, lsb);
-        in_range    = expect_code > 0 && expect_code < 63;
+        expect_code = (plan == TONE_EARLY) ? LAST_CODE : zeroed_code(offset, lsb);
+        in_range    = expect_code > 0 && expect_code < LAST_CODE;
 
         set_part(offset, lsb);
         run_sequence(name, AUTO_ZEROED, expect_pass, plan, TONE_WAIT_NS);
         $display("zeroing %s: offset %+.2f mV, LSB %.2f mV, code %0d, residual %+.3f mV, pass %b",
                  name, offset * 1e3, lsb * 1e3, code, residual * 1e3, pass);
-        check(name, code === expect_code[5:0],
+        check(name, code === expect_code[6:0],
               $sformatf("code %0d after zeroing", expect_code), $sformatf("code %0d", code));
         if (in_range)
             check(name, residual > -lsb && residual < lsb,
@@ -427,7 +429,7 @@ module sequencer_tb;
         reset_part(name, kind, 1'b0);
         release_reset();
         if (kind == AUTO_ZEROED) begin
-            while (falling_edges < ZERO_FIRST + 3)
+            while (falling_edges < ZERO_FIRST + 2 * ZERO_STEP - 1)
                 tester_cycle();
             check(name, code !== MID_SCALE, "a code off mid-scale before the drop",
                   $sformatf("code = %b", code));
@@ -517,15 +519,15 @@ module sequencer_tb;
         // auto-zeroed sequence, offsets inside the trim's range
         run_zeroing("m (offset +5 mV)", 5e-3, LSB_MID, 1'b1, TONE_IN_PAUSE);
         run_zeroing("n (offset -5 mV)", -5e-3, LSB_MID, 1'b1, TONE_IN_PAUSE);
-        run_zeroing("o (offset +6.9 mV, small LSB)", 6.9e-3, LSB_LOW, 1'b1, TONE_IN_PAUSE);
-        run_zeroing("p (offset -6 mV, small LSB)", -6e-3, LSB_LOW, 1'b1, TONE_IN_PAUSE);
+        run_zeroing("o (offset +11 mV, small LSB)", 11e-3, LSB_LOW, 1'b1, TONE_IN_PAUSE);
+        run_zeroing("p (offset -7.4 mV, small LSB)", -7.4e-3, LSB_LOW, 1'b1, TONE_IN_PAUSE);
         run_zeroing("q (offset +0.1 mV, large LSB)", 0.1e-3, LSB_HIGH, 1'b1, TONE_IN_PAUSE);
         run_zeroing("r (offset +5 mV, no tone)", 5e-3, LSB_MID, 1'b0, TONE_NEVER);
         run_zeroing("s (offset -5 mV, no tone)", -5e-3, LSB_MID, 1'b0, TONE_NEVER);
         run_zeroing("t (offset -5 mV, late tone)", -5e-3, LSB_MID, 1'b0, TONE_LATE);
 
         // beyond the range the code pins and the part fails with the tone
-        run_zeroing("u (offset +12 mV)", 12e-3, LSB_MID, 1'b0, TONE_IN_PAUSE);
+        run_zeroing("u (offset +16 mV)", 16e-3, LSB_MID, 1'b0, TONE_IN_PAUSE);
         run_zeroing("v (offset -12 mV)", -12e-3, LSB_MID, 1'b0, TONE_IN_PAUSE);
         run_zeroing("w (tone from the start)", 0.1e-3, LSB_MID, 1'b0, TONE_EARLY);
 
