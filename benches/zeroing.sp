@@ -9,16 +9,19 @@ Auto-zeroed trim of the detector pair, no tone
 * Tester pattern
 * -----------------------------------------------------------------------------
 
-* ref is read until t_force and forced at the reading itself. Rising clock
-* edge k lies at t_clock + (k - 1) * period; the twelfth falling edge raises
-* tone_req and ends the clock. vdd_step moves the supply after the reading.
-.param t_force    = 1u
-.param t_release  = 1.5u
-.param t_clock    = 1.55u
-.param period     = 50n
-.param cycles     = 12
-.param t_stop     = {t_clock + cycles*period + 100n}
-.param vdd_step   = 0
+* ref is read until t_force and forced at the reading plus force_offset,
+* which stands for an offset of the pair that the trim must cancel. Rising
+* clock edge k lies at t_clock + (k - 1) * period; the twenty-first falling
+* edge raises tone_req and ends the clock. vdd_step moves the supply after
+* the reading.
+.param t_force      = 1u
+.param t_release    = 1.5u
+.param t_clock      = 1.55u
+.param period       = 50n
+.param cycles       = 21
+.param t_stop       = {t_clock + cycles*period + 100n}
+.param vdd_step     = 0
+.param force_offset = 0
 
 * -----------------------------------------------------------------------------
 * Detector, comparator, sequencer and their bias
@@ -34,10 +37,10 @@ vin    vdd     in      0.1
 
 xbias  vbias   vbuf    vdet    en      vdd     0       bias
 xdet   in      det     rep     ref     vdet    test_en
-+      code0   code1   code2   code3   code4   code5   vdd   0   detector
++      code0   code1   code2   code3   code4   code5   code6   vdd   0   detector
 xcmp   det     rep     strobe  decision        vdd     0       comparator
 xseq   clk     rst_n   test_en en      autozero        decision strobe tone_req pass done
-+      code0   code1   code2   code3   code4   code5   vdd   0   sequencer_cosim
++      code0   code1   code2   code3   code4   code5   code6   vdd   0   sequencer_cosim
 
 * -----------------------------------------------------------------------------
 * Logic pins
@@ -62,12 +65,13 @@ rch    ref      channel  100
 cch    channel  0        50p
 
 * The meter draws nothing and its reading is held from t_force. The force
-* relay then connects the held reading itself to the channel.
+* relay then connects the held reading plus the offset to the channel.
 emeter reading  0        channel  0  1
 strack reading  held     track    0  tester_switch
 chold  held     0        1n
 eforce forced   0        held     0  1
-sforce forced   channel  force    0  tester_switch
+voffset level   forced   {force_offset}
+sforce level    channel  force    0  tester_switch
 
 vtrack track    0  pwl(0 1 {t_force} 1 {t_force + 1n} 0)
 vforce force    0  pwl(0 0 {t_force + 10n} 0 {t_force + 11n} 1)
@@ -83,7 +87,7 @@ vforce force    0  pwl(0 0 {t_force + 10n} 0 {t_force + 11n} 1)
 
 .control
 set num_threads=1
-save v(strobe) v(det) v(rep) v(decision) v(tone_req) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(strobe) v(det) v(rep) v(decision) v(tone_req) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 run
 
 let strobe   = v(strobe)
@@ -98,9 +102,10 @@ let code2    = v(code2)
 let code3    = v(code3)
 let code4    = v(code4)
 let code5    = v(code5)
+let code6    = v(code6)
 set wr_singlescale
 set wr_vecnames
-wrdata zeroing.txt strobe det rep decision tone_req vdd code0 code1 code2 code3 code4 code5
+wrdata zeroing.txt strobe det rep decision tone_req vdd code0 code1 code2 code3 code4 code5 code6
 .endc
 
 .end
