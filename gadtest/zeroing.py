@@ -12,8 +12,8 @@ import numpy as np
 from gadtest.measure import BEFORE_EDGE, interpolate_crossing, level_before, report
 from gadtest.table import MeasureError, read_table
 
-CODE_BITS     = 6
-ZERO_STROBES  = 6
+CODE_BITS     = 7
+ZERO_STROBES  = 7
 SETTLE_WINDOW = 20e-9
 
 # A pinned code leaves the trip point outside every tested level, so there is

@@ -31,15 +31,15 @@ def trimmed(final_mv=None):
 
 def test_trimmed_record():
     figures = run(CASES / "zeroing_trimmed.txt")
-    assert figures["code"] == 26
+    assert figures["code"] == 51
     assert figures["pinned"] == 0
-    assert figures["bracket_mv"] == pytest.approx(0.33, abs=1e-3)
+    assert figures["bracket_mv"] == pytest.approx(0.21, abs=1e-3)
     assert figures["residual_mv"] == pytest.approx(0.331, abs=1e-3)
 
 
 def test_residual_takes_the_farther_end():
     near_high = zeroing_figures(*trimmed(final_mv=0.15))
-    near_low = zeroing_figures(*trimmed(final_mv=-0.14))
+    near_low = zeroing_figures(*trimmed(final_mv=-0.26))
     assert near_high["residual_mv"] == pytest.approx(0.31, abs=1e-3)
     assert near_low["residual_mv"] == pytest.approx(0.31, abs=1e-3)
     outside = zeroing_figures(*trimmed(final_mv=0.5))
@@ -55,7 +55,7 @@ def test_bracket_in_both_orders():
 
 def test_pinned_code_fails_the_limit():
     figures = run(CASES / "zeroing_pinned.txt")
-    assert figures["code"] == 63
+    assert figures["code"] == 127
     assert figures["pinned"] == 1
     assert figures["residual_mv"] == PINNED_MV
     assert figures["residual_mv"] > 0.6
