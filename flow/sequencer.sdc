@@ -55,7 +55,7 @@ set_output_delay -clock clk -max 5.0 [get_ports {tone_req pass done}]
 set_output_delay -clock clk -min 0.0 [get_ports {tone_req pass done}]
 
 # Trim code
-# The detector strobes a new code 75 ns after the falling edge that sets it.
+# The detector strobes a new code 125 ns after the falling edge that sets it.
 # The code is held to the tester outputs' half cycle, which leaves the rest
 # to the filter's settling.
 set_output_delay -clock clk -max 5.0 [get_ports {code[*]}]
