@@ -14,7 +14,7 @@ replica that has no RF input. The tester reads the replica's level on `ref` and
 forces it 10 mV higher, and a StrongARM comparator, clocked by a SystemVerilog
 sequencer, decides first with no tone and then with the tester's -25 dBm tone
 and latches a pass flag. An auto-zeroed sequence, selected by `autozero`,
-first trims the detector onto the replica with a 6-bit current DAC, so that
+first trims the detector onto the replica with a 7-bit current DAC, so that
 neither the pair's and the comparator's offsets nor a supply drift before
 the tone move the threshold. The input `en` turns the whole macro off.
 
@@ -27,11 +27,11 @@ coils are pi models of a published spiral and sit outside the drawn core.
  rfin --[Lg 5.4 nH]--+ lna: DC block, M1 + M2 cascode ----- out --+--> buffer ----> rfout (200 fF)
                      |      de-Q rppd, damped decoupling     |    |
        src --[Ls 0.65 nH]-- vss          vdd --[Ld 6.05 nH]--+    +--> detector follower -- rhigh/cmim --> det --+
-                                                                         sink + 6-bit trim DAC               |
+                                                                         sink + 7-bit trim DAC               |
  en --> bias: constant-gm loop (vbias, vbuf), Vgs/R loop (vdet)  tester <--> ref -- replica -- rhigh/cmim --> rep --+
         all three off with en low                                          sink + fixed leg                  v
  clk, rst_n, test_en, autozero, en ---------------> sequencer (d_cosim) <--- decision --- StrongARM comparator
-                                                      strobe, code[5:0], tone_req, pass, done (kit cells)
+                                                      strobe, code[6:0], tone_req, pass, done (kit cells)
 ```
 
 The pins of the macro are listed below.
@@ -186,7 +186,7 @@ high. The default sequence runs as follows, with `autozero` low.
 
 The auto-zeroed sequence holds `autozero` high through reset, forces `ref` at
 the reading itself in step 2, and in step 4 raises the force by 10 mV before
-it starts the tone. The sequencer runs twelve clock cycles of zeroing before
+it starts the tone. The sequencer runs twenty-one clock cycles of zeroing before
 `tone_req`. The datasheet, section 6, gives both sequences edge by edge and
 what the tester must hold.
 
