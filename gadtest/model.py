@@ -156,7 +156,7 @@ xlna    gate    src     out     vbias   vdd     0       lna
 xbias   vbias   vbuf    vdet    vdd     vdd     0       bias
 xbuf    out     rfout   vbuf    vdd     0       buffer
 {LOAD}xdet    out     det     rep     ref     vdet    0
-+       0       0       0       0       0       0       vdd     0       detector
++       0       0       0       0       0       0       0       vdd     0       detector
 xcmp    det     rep     0       q       vdd     0       comparator
 rmeter  ref     meter   100
 cmeter  meter   0       50p
