@@ -224,10 +224,10 @@ reset arrives ends at once; its decision is ignored.
 
 With `autozero` high through reset the sequencer first trims the detector
 onto the replica. The detector's sink carries a binary-weighted current DAC
-from the same mirror, and the replica's sink a fixed leg of 26 units, so that
-the pair balances at code 26 (011010). A set bit adds sink current, which
-pulls `det` down. The pattern differs from the default sequence in the force
-and the number of clock cycles before the pause.
+of 127 units from the same mirror, and the replica's sink a fixed leg of 52
+units, so that the pair balances at code 52 (0110100). A set bit adds sink
+current, which pulls `det` down. The pattern differs from the default
+sequence in the force and the number of clock cycles before the pause.
 
 1. Hold `rst_n` low with `clk` low, raise `test_en` and `autozero`, and wait
    4 us as in the default sequence.
@@ -237,56 +237,74 @@ and the number of clock cycles before the pause.
    the -25 dBm tone, wait 170 ns or more after the tone and restart `clk`.
 5. When `done` rises, read `pass`.
 
-Each zeroing step takes two clock cycles. A trial code set at a falling edge
-is strobed in the high phase after the next falling edge, 75 ns later, and
-the decision at the end of that strobe keeps or clears the bit and sets the
-next trial bit.
+Each zeroing step takes three clock cycles. A trial code set at a falling
+edge is strobed in the high phase after the second falling edge that
+follows, 125 ns later, and the decision at the end of that strobe keeps or
+clears the bit and sets the next trial bit. The edges are listed in the
+table below.
 
 | Step | Falling edges | What happens |
 |---|---|---|
-| Reset | | the code is 100000, the first trial |
-| Zero | 1 to 12 | strobes in cycles 2, 4, 6, 8, 10 and 12, MSB first; a decision of 1 (`det` above `rep`) keeps the bit |
-| Tone request | 12 | the code is held, `tone_req` rises |
-| Tone | 13 to 18 | two idle cycles, then strobes in cycles 15 to 18; any decision of 0 clears the pass condition |
-| Done | 19 | `pass` is latched and `done` rises |
+| Reset | | the code is 1000000, the first trial |
+| Zero | 1 to 21 | strobes in cycles 3, 6, 9, 12, 15, 18 and 21, MSB first; a decision of 1 (`det` above `rep`) keeps the bit |
+| Tone request | 21 | the code is held, `tone_req` rises |
+| Tone | 22 to 27 | two idle cycles, then strobes in cycles 24 to 27; any decision of 0 clears the pass condition |
+| Done | 28 | `pass` is latched and `done` rises |
 
-A code that ends at 0 or 63, which every zeroing decision being equal gives,
-means an offset beyond the trim's range, and the pass condition is cleared.
-`autozero` is sampled at the first falling edge after the release and
-ignored from then on.
+A code that ends at 0 or 127, which every zeroing decision being equal
+gives, means an offset beyond the trim's range, and the pass condition is
+cleared. `autozero` is sampled at the first falling edge after the release
+and ignored from then on.
 
-The trim's transfer was measured with the code pins driven from DC sources
-(design bench `dactrim`, one run at each corner, detector and comparator from
-their schematics). The range is set at -40 C and the LSB at 85 C, because a
-sink change moves `det` by the log of the current ratio and the thermal
-voltage grows by 1.54 times over the range.
+The trim's transfer is judged by the `dactrim` bench, which steps the code
+pins from 0 to 127 through kit buffers, 150 ns per code, and reads `det`
+minus `rep` at the end of each code, with no tone. The range is judged at
+codes 1 and 126, the last codes that the sequencer accepts, and must reach
+8 mV on either side. The range is set at -40 C and the step at 85 C, because
+a sink change moves `det` by the log of the current ratio and the thermal
+voltage grows by 1.54 times over the range. The table below gives one run
+at each corner, with the detector and the comparator from their schematics
+(`signoff sim signoff/gadtest_lna.toml dactrim --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0`). Holding each code for 300 ns gave
+the same figures at ss_hot to five digits.
 
-| Corner | `det` - `rep` at code 0 and 63 (mV) | Mean LSB (mV) | LSB at the balance (mV) | Largest step (mV) |
+| Corner | `det` - `rep` at code 1 (mV) | `det` - `rep` at code 126 (mV) | Mean step (mV) | Step at the balance (mV) | Largest step (mV) | Span of the sink current | Follower current at code 52 (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | +11.83 | -11.81 | 0.189 | 0.193 | 0.286 | 2.30 | 8.48 |
+| ss_hot | +14.10 | -13.71 | 0.223 | 0.226 | 0.344 | 2.40 | 6.26 |
+| ss_cold | +10.86 | -10.30 | 0.170 | 0.172 | 0.272 | 2.57 | 7.35 |
+| ff_cold | +9.44 | -9.72 | 0.154 | 0.156 | 0.225 | 2.21 | 12.01 |
+
+The limit of the largest step is 0.4 mV. The largest steps lie at code 0,
+where the sink current is smallest, so the zeroing steps there settle
+slowest as well.
+
+The residual that the zeroing leaves is measured by the `zeroing` bench on
+the detector, the comparator, the bias and the sequencer with no RF: `det`
+minus `rep` is sampled before each zeroing strobe, the comparator's trip
+point is bracketed by the decisions, and the residual is the distance from
+the final level to the farther end of that bracket. The bench's
+`force_offset` moves the tester's force off the reading, which stands for an
+offset of the pair that the trim must cancel. The table below gives the
+residual and the final code at each corner (`signoff sim
+signoff/gadtest_lna.toml zeroing --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0 --at force_offset=-8m,0,8m`, schematic detector and comparator,
+extracted bias).
+
+| Corner | Force 8 mV below (mV, code) | Force at the reading (mV, code) | Force 8 mV above (mV, code) | vdd stepped 5 mV after the reading (mV, code) |
 |---|---|---|---|---|
-| tt | +10.46, -10.32 | 0.330 | 0.336 | 0.469 |
-| ss_hot | +12.41, -12.00 | 0.387 | 0.395 | 0.563 |
-| ss_cold | +9.63, -9.03 | 0.296 | 0.301 | 0.441 |
-| ff_cold | +8.36, -8.40 | 0.266 | 0.271 | 0.370 |
+| tt | 0.151, 97 | 0.194, 51 | 0.249, 16 | 0.168, 76 |
+| ss_hot | 0.181, 90 | 0.229, 51 | 0.286, 20 | 0.199, 73 |
+| ss_cold | 0.127, 104 | 0.172, 51 | 0.236, 13 | 0.144, 80 |
+| ff_cold | 0.119, 107 | 0.157, 51 | 0.209, 9 | 0.133, 82 |
 
-The largest steps lie near code 0, where the sink current is smallest. The
-residual that the zeroing leaves is measured by the `zeroing` bench on the
-detector, the comparator, the bias and the sequencer with no RF: `det` minus
-`rep` is sampled before each zeroing strobe, the comparator's trip point is
-bracketed by the decisions, and the residual is the distance from the final
-level to the farther end of that bracket.
-
-| Corner | Residual (mV) | Final code | Residual with vdd stepped 5 mV after the reading (mV) |
-|---|---|---|---|
-| tt | 0.329 | 26 | 0.285 |
-| ss_hot | 0.396 | 26 | 0.348 |
-| ss_cold | 0.312 | 26 | 0.258 |
-| ff_cold | 0.263 | 26 | 0.223 |
-
-The limit is 0.6 mV. Over the 20 mismatch samples at tt the residual lies
-between 0.309 and 0.373 mV with final codes from 19 to 33. The figures
-without the step and over the samples come from the whole `signoff run`, the
-stepped column from `signoff sim signoff/gadtest_lna.toml zeroing --corner
-tt,ss_hot,ss_cold,ff_cold` (the row holds the step at tt only).
+The limit is 0.6 mV. The rows judge the force offsets at every corner and
+the vdd step at tt. A 5 mV step of vdd moves `det` by about 4.5 mV, so with
+the force also 8 mV below the reading the code pins at 127 and the part
+fails at tt, ss_cold and ff_cold, as it must beyond the range. Over the 20
+mismatch samples at tt the residual lies between 0.174 and 0.228 mV with
+final codes from 38 to 69 (`signoff sim signoff/gadtest_lna.toml zeroing
+--corner tt --samples 20`).
 
 ### 6.3 Tester requirements
 
