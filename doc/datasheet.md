@@ -16,7 +16,7 @@ output node is compared with a matched replica that has no RF input. The
 tester reads the replica's level on `ref` and forces it 10 mV higher, and a
 StrongARM comparator, clocked by a synthesised test sequencer, decides first
 with no tone and then with a -25 dBm tone, and latches a pass flag. A second,
-auto-zeroed sequence first trims the detector onto the replica with a 6-bit
+auto-zeroed sequence first trims the detector onto the replica with a 7-bit
 current DAC, which removes the pair's and the comparator's offsets and any
 supply drift up to the last zeroing strobe.
 
@@ -32,7 +32,7 @@ models of a published spiral and sit outside the drawn core.
 | Amplifier core | `lna` | cascode M1 and M2, DC block, gate and cascode feeds, de-Q rppd, damped vdd decoupling | drawn, extracted |
 | Bias | `bias` | constant-gm loop for the amplifier and buffer, Vgs/R loop for the detector | drawn, extracted |
 | Output buffer | `buffer` | NMOS follower and sink into 200 fF | drawn, extracted |
-| Detector | `detector` | detector and replica followers with rhigh and cap_cmim filters, 6-bit trim DAC on the detector's sink | schematic |
+| Detector | `detector` | detector and replica followers with rhigh and cap_cmim filters, 7-bit trim DAC on the detector's sink | schematic |
 | Comparator | `comparator` | StrongARM latch with an SR latch | schematic |
 | Sequencer | `sequencer` | both test sequences and the trim register, kit clock gate for the strobe, outputs through kit cells | RTL in d_cosim, routed on sg13g2_stdcell |
 
@@ -207,7 +207,7 @@ high and `autozero` low.
 The sequencer counts falling edges of `clk` after the release of `rst_n`, as
 the table below shows. A strobe is one high phase of `clk` passed by the kit's
 latch clock gate, and its decision is taken at the next falling edge. The
-trim code is held at 011010, where the detector and the replica balance.
+trim code is held at 0110100, where the detector and the replica balance.
 
 | Step | Falling edges | What happens |
 |---|---|---|
@@ -450,7 +450,7 @@ through the kit's transistor-level cells (section 2).
 | `decision` | input | comparator output, 1 when `det` lies above `rep` |
 | `strobe` | output | comparator clock |
 | `tone_req`, `pass`, `done` | output | to the macro's pins |
-| `code[5:0]` | output | trim code of the detector; 011010 in the default sequence and in reset with `autozero` low, 100000 in reset with it high |
+| `code[6:0]` | output | trim code of the detector; 0110100 in the default sequence and in reset with `autozero` low, 1000000 in reset with it high |
 
 Its own testbench (`tb/sequencer_tb.sv`) runs both sequences around the
 real-number model with the tt coefficients of section 7, read from a file
