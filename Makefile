@@ -121,18 +121,21 @@ tripgain: all layout
 	$(PYTHON) -m gadtest.tripgain $(REVIEW)/trip-ac-$(VIEWNAME)/spec/values.csv \
 	  $(REVIEW)/trip-tone-$(VIEWNAME)/spec/values.csv | tee doc/records/tripgain-$(VIEWNAME).txt
 
+# JOBS="-j N" limits the cores of the two trip searches
+JOBS     :=
+
 # The trip gain of the 20 mismatch samples at tt in both sequences, each
 # sample's tone bisected to 0.25 dB against its own gain, on the schematic
 SPREAD := $(REVIEW)/tripspread
 tripspread: all layout
-	signoff sim $(CONFIG) tripspread --corner tt --samples 20 --schematic --out $(SPREAD)
+	signoff sim $(CONFIG) tripspread --corner tt --samples 20 --schematic $(JOBS) --out $(SPREAD)
 	$(PYTHON) -m gadtest.tripsearch --summary $(SPREAD)/spec/tripspread/tt_sample_* \
 	  | tee doc/records/tripspread.txt
 
 # The nominal part's trip gain in both sequences at every corner, and the
 # forced step that puts the auto-zeroed trip at 11 dB, on the schematic
 tripcorners: all layout
-	signoff sim $(CONFIG) tripcorners --corner $(CORNERS) --samples 0 --schematic \
+	signoff sim $(CONFIG) tripcorners --corner $(CORNERS) --samples 0 --schematic $(JOBS) \
 	  --out $(REVIEW)/tripcorners
 	for corner in $(subst $(comma), ,$(CORNERS)); do \
 	  echo "$$corner: $$(paste -sd, $(REVIEW)/tripcorners/spec/tripcorners/$$corner/trip.txt)"; \
