@@ -583,6 +583,109 @@ The table below holds one row for each finding.
        of wall time, over the 180 and 28 minutes budgeted (section 7). The
        auto-zeroed rows took 17 run-minutes (``autotone``), 2 (``autoquiet``)
        and 11 (``zeroing``, 20 samples among them).
+   * - R43
+     - The six-bit trim failed its own residual at its low-current end: at
+       ss_hot with the force 10.5 mV above the reading the code ended at 3
+       with 0.688 mV left, because the steps from code 0 to 23 were 0.41
+       to 0.56 mV and a two-cycle step did not settle.
+     - major
+     - Seven bits of 127 units with a span of 2.21 to 2.57 in sink current
+       over the corners, and three clock cycles per zeroing step, so a new
+       code is strobed 125 ns after it is set. The residual is judged with
+       the tester's force 8 mV below and above the reading as well as at it
+       (``zeroing_residual_force_offset``).
+     - ``zeroing_residual`` and ``zeroing_residual_force_offset`` at every
+       corner, ``trim_step``
+     - Largest residual 0.286 mV (ss_hot, force 8 mV above, code 20); at
+       the reading 0.157 to 0.229 mV; over the 20 samples at tt 0.174 to
+       0.228 mV (``signoff sim`` of ``zeroing`` at each corner, datasheet
+       section 6.2). A force 8 mV below the reading together with a 5 mV
+       vdd step pins the code at 127 at tt, ss_cold and ff_cold, and the
+       part fails; no row judges that combination.
+   * - R44
+     - A drop of ``en`` or ``test_en`` with ``rst_n`` high restarted the
+       zeroing on a bias still waking up and left a 19.6 mV threshold.
+     - major
+     - The kit's latch with reset ``sg13g2_dllrq_1`` arms the sequencer:
+       transparent while ``rst_n`` is low, cleared while ``en`` or
+       ``test_en`` is low, and the internal reset lasts until it holds 1
+       at the release. The pattern changes ``en`` and ``test_en`` only
+       while ``rst_n`` is low.
+     - Sequencer bench cases with ``en`` and ``test_en`` raised while
+       ``rst_n`` is high and ``clk`` runs; ``make release``
+     - No strobe in 32 cycles in the bench (failures = 0). In ngspice at
+       ss_cold and ff_cold, ``test_en`` raised 0.5 us after the release
+       gives no strobe, ``tone_req`` or ``done`` in the next 2 us (``make
+       release``, extracted core, single runs).
+   * - R45
+     - An unknown decision passed the default sequence, because the tone
+       branch failed the part only on a decision of 0.
+     - minor
+     - Both phases fail the part in the branch that an unresolved decision
+       takes, and in the zeroing it clears the trial bit, so the code pins
+       and the part fails.
+     - Sequencer bench cases with ``decision`` unknown or floating over a
+       whole sequence, the quiet strobes or zeroing alone, or the tone
+       strobes alone, both sequences
+     - ``pass`` never 1 (failures = 0). The same cases give 28 failures on
+       the earlier RTL.
+   * - R46
+     - The trim's own bench did not run: its bias instance lacked ``en``.
+     - minor
+     - Repaired, and judged in CI by rows of the project's own: ``det``
+       minus ``rep`` at codes 1 and 126 at least 8 mV on either side
+       (``trim_range_up``, ``trim_range_down``) and the largest step at
+       most 0.4 mV (``trim_step``), at every corner.
+     - ``dactrim`` at every corner
+     - Least range +9.44 and -9.72 mV (ff_cold), largest step 0.344 mV
+       (ss_hot) (``signoff sim`` of ``dactrim`` at the four corners,
+       datasheet section 6.2).
+   * - R47
+     - Only the Vgs/R loop's start-up device had a planted fault.
+     - minor
+     - The same slip for the constant-gm loop's M7, in the schematic and
+       the drawing, run once by ``make startup-faults``.
+     - ``make startup-faults``
+     - The loop does not start. At tt its resistor holds 2.4 uV 7 us after
+       ``en`` rose and the amplifier carries 12.6 nA, so the wake-up reads
+       7.0 us against the 2 us row; at ss_cold the amplifier current is
+       still decaying at the end of the record and the measurement refuses
+       it, so the row fails there too (extracted bias, single run).
+   * - R49
+     - Six bits could not give both the range at -40 C and a 0.4 mV step
+       at 85 C.
+     - major
+     - Seven bits, as R43.
+     - ``trim_range_up``, ``trim_range_down`` and ``trim_step`` at every
+       corner
+     - As R46: the step is 0.225 to 0.344 mV and the range at the
+       accepted end codes 9.44 mV or more.
+   * - R50
+     - A restart rule armed by the falling edge of ``rst_n`` would leave
+       every part idle, because the pattern raises ``test_en`` after
+       ``rst_n`` has fallen.
+     - major
+     - The arming is a level, as R44: set while ``rst_n`` is low with
+       ``en`` and ``test_en`` high.
+     - Sequencer bench cases with ``test_en`` and, separately, ``en``
+       raised 1 us after ``rst_n`` fell, both sequences; ``make release``
+     - Each case runs to ``done`` with the flag of a healthy part (the
+       same cases never reach ``done`` on an edge-armed variant). In
+       ngspice, with ``rst_n`` released 4 us after ``test_en`` rose, the
+       comparator gets its eight strobes and ``done`` rises 675 ns after
+       the release at ss_cold and ff_cold.
+   * - R51
+     - Pulling M2's gate to vss would short its 5 kohm feed, and the
+       logic's leakage was left out of the power-down figure.
+     - major
+     - The core's ``en`` pin and the switched feed are not built in this
+       stage. The routed sequencer's cell leakage is taken from the kit's
+       slow Liberty at 1.08 V and 125 C.
+     - ``make leakage``; ``powerdown`` at every corner
+     - 141.7 nW of cell leakage, 0.131 uA from vdd (OpenROAD's power
+       report on the routed sequencer), beside the 0.148 uA simulated at
+       ss_hot. The fast and hot crossing stays at 1.48 uA, listed in
+       ``signoff/pending``.
 
 3. Gain screen
 ==============
