@@ -342,10 +342,12 @@ The table below holds one row for each finding.
        1 us and prints the time for ``ref`` to settle within 0.5 mV of its
        final level. The tester's pattern in the README waits 4 us.
      - ``make entry``: ``testentry`` at ss_cold and ff_cold
-     - ``ref`` settles within 0.5 mV 1.75 us after ``test_en`` rises at
-       ss_cold (from 0.901 V in normal operation to 0.680 V) and 1.26 us at
-       ff_cold (1.131 V to 0.987 V). The pattern's 4 us wait is more than
-       twice the longer.
+     - ``ref`` settled within 0.5 mV 1.75 us after ``test_en`` rose at
+       ss_cold on the sources that added this case. On the sources with the
+       seven-bit trim it settles in 2.38 us at ss_cold (from 0.901 V in
+       normal operation to 0.686 V) and 1.29 us at ff_cold (1.131 V to
+       0.982 V); the six-bit trim already gave 2.23 us at ss_cold. The
+       pattern's 4 us wait is 1.68 times the longer.
 
    * - R19
      - ``det`` follows vdd through its rhigh gate feed while the tester pins

@@ -176,9 +176,9 @@ only from a reset given with both high.
 
 1. Hold `rst_n` low with `clk` low and raise `test_en`. Coming from normal
    operation, `ref` drifts high on the tester's channel while `test_en` is
-   low and needs up to 1.75 us to settle within 0.5 mV after `test_en` rises
-   (ss_cold, 100 ohm and 50 pF channel). Wait 4 us, more than twice that,
-   before reading `ref`.
+   low and needs up to 2.38 us to settle within 0.5 mV after `test_en` rises
+   (ss_cold, 100 ohm and 50 pF channel, `make entry`). Wait 4 us before
+   reading `ref`.
 2. Read `ref` and force it 10 mV above the reading.
 3. Release `rst_n` and run `clk` at 20 MHz. The sequencer strobes the
    comparator with no tone, then raises `tone_req`.

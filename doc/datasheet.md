@@ -216,7 +216,7 @@ is low.
 
 1. Hold `rst_n` low with `clk` low and raise `test_en`. Coming from normal
    operation, `ref` has drifted high on the tester's channel and needs up to
-   1.75 us to settle within 0.5 mV (ss_cold, 100 ohm and 50 pF channel,
+   2.38 us to settle within 0.5 mV (ss_cold, 100 ohm and 50 pF channel,
    `make entry`). Wait 4 us before reading `ref`.
 2. Read `ref` and force it 10 mV above the reading.
 3. Release `rst_n` and run `clk` at 20 MHz.
@@ -351,7 +351,7 @@ trip by 0.50 dB.
 |---|---|---|
 | Tone level at `rfin`, available power into 50 ohm | -25 dBm | 1.0 dB per dB of tone error |
 | Step forced above the reading | 10 mV, 10 ns after the reading | 0.50 dB per mV of step error |
-| Wait from `test_en` rising to the reading | 4 us, twice the 1.75 us that `ref` needs to settle within 0.5 mV (ss_cold) | the drift left at the reading moves the threshold, 0.50 dB per mV |
+| Wait from `test_en` rising to the reading | 4 us, 1.68 times the 2.38 us that `ref` needs to settle within 0.5 mV (ss_cold) | the drift left at the reading moves the threshold, 0.50 dB per mV |
 | Force to release of `rst_n` | 490 ns | not simulated shorter |
 | `clk` | 20 MHz, 24 ns high phase, 1 ns edges, low at the release | a shorter high phase is not simulated |
 | Tone settled before `clk` restarts | started at the beginning of the 200 ns pause (170 ns before the restart in the auto-zeroed sequence) | `det` settles in at most 59.7 ns (ss_hot), and in 77.7 ns with the trim held at code 0 (a single run on a copy with the code pins tied low) |
