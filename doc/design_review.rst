@@ -653,6 +653,30 @@ The table below holds one row for each finding.
        7.0 us against the 2 us row; at ss_cold the amplifier current is
        still decaying at the end of the record and the measurement refuses
        it, so the row fails there too (extracted bias, single run).
+   * - R48
+     - The sign-off cost lies in the tone and in the device count: 96.7% of
+       a ``testmode`` run's points fall in the 540 ns of tone, and a netlist
+       with the core's fingers merged, which would cost 0.39 as much per
+       point, raised the rise by an unexplained 11.5 mV.
+     - major
+     - See R52 for the tone and the time step. The merged-finger gap is
+       explained and no netlist is simplified: the kit's device divides its
+       outer fringe capacitance by the finger count, so one device of 90
+       fingers carries a ninetieth of the fringe of 90 one-finger devices,
+       while ``pre_layout=0`` takes 9 nm off the overlap on every extracted
+       device (design failure note on merged fingers).
+     - ``make views``: ``gatecap`` and ``ac`` at tt on the schematic, on
+       signoff's extraction, on that extraction without its wiring
+       capacitance, and on it with the core's fingers merged
+     - M1's gate capacitance is 422 fF on the schematic, 430 fF on the
+       extraction and 288 fF merged. The merged core gives 18.53 dB of gain
+       and -8.57 dB of S11 against 17.01 and -16.51 dB on the extraction,
+       which at the detector's 1.6 power accounts for the 11.5 mV. Without
+       its wiring capacitance the extraction gives 17.41 dB against the
+       schematic's 17.70 dB, 0.30 dB apart, so the 0.1 dB aim is not met:
+       0.26 dB of it comes from the core's devices and 0.03 dB from the bias
+       and buffer, whose extracted devices differ from the schematic's by
+       the same view parameters, not by any wiring.
    * - R49
      - Six bits could not give both the range at -40 C and a 0.4 mV step
        at 85 C.
