@@ -675,8 +675,9 @@ The table below holds one row for each finding.
        its wiring capacitance the extraction gives 17.41 dB against the
        schematic's 17.70 dB, 0.30 dB apart, so the 0.1 dB aim is not met:
        0.26 dB of it comes from the core's devices and 0.03 dB from the bias
-       and buffer, whose extracted devices differ from the schematic's by
-       the same view parameters, not by any wiring.
+       and buffer (single runs with only the core, or only the bias and
+       buffer, taken from the extraction). Their extracted devices differ
+       from the schematic's by the kit's view parameters, not by wiring.
    * - R49
      - Six bits could not give both the range at -40 C and a 0.4 mV step
        at 85 C.
