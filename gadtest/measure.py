@@ -268,29 +268,37 @@ def sequence_figures(time, tone, strobe, det, rep, pass_level, vdd, zeroed=False
         figures["tone_min_mv"] = min(levels) * 1e3
         base_mv = figures["before_tone_mv"] if zeroed else figures["quiet_mv"]
         figures["rise_mv"] = figures["tone_min_mv"] - base_mv
-        figures["settle_ns"] = settle_time(time, difference, tone_at, loud[0],
-                                           reference, before(loud[0])) * 1e9
+        figures["settle_ns"] = settle_time(time, difference, tone_at, loud, reference) * 1e9
     return figures
 
 
-def settle_time(time, difference, tone_at, first_strobe, quiet_level, final_level):
-    """Last exit from a band of 5% of the rise around the level at the first tone strobe."""
-    span = 10.0 / TONE_HZ
+def settle_time(time, difference, tone_at, strobes, quiet_level):
+    """Last exit from a band of 5% of the rise around the level before the last tone strobe.
+
+    Every strobe kicks det for longer than the band allows, so from the first
+    tone strobe on only the level just before each strobe is compared."""
+    if not strobes or strobes[0] <= tone_at:
+        raise MeasureError("no tone strobe after the tone")
+    first_strobe = strobes[0]
     window = (time >= tone_at) & (time <= first_strobe - BEFORE_EDGE)
     if np.count_nonzero(window) < 2:
         raise MeasureError("no record between the tone and its first strobe")
 
+    span = 10.0 / TONE_HZ
     grid = np.arange(tone_at, first_strobe - BEFORE_EDGE, SAMPLE_STEP * 10)
     samples = np.interp(grid, time, difference)
     taps = max(1, int(round(span / (SAMPLE_STEP * 10))))
     smooth = np.convolve(samples, np.ones(taps) / taps, mode="valid")
     smooth_time = grid[(taps - 1) // 2:][:smooth.size]
 
+    final_level = level_before(time, difference, strobes[-1])
     band = SETTLE_SHARE * abs(final_level - quiet_level)
     outside = np.nonzero(np.abs(smooth - final_level) > band)[0]
-    if outside.size == 0:
-        return 0.0
-    return smooth_time[outside[-1]] - tone_at
+    settled_at = smooth_time[outside[-1]] if outside.size else tone_at
+    for edge in strobes[1:]:
+        if abs(level_before(time, difference, edge) - final_level) > band:
+            settled_at = edge - BEFORE_EDGE
+    return settled_at - tone_at
 
 
 def entry_figures(time, entry, ref, vdd, band=0.5e-3):

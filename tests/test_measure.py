@@ -306,6 +306,47 @@ def test_sequence_rise_settling_and_flag():
     assert figures_of(sequence_record(tau=40e-9))["settle_ns"] == pytest.approx(119.8, abs=1.5)
 
 
+# A slow detector, 36 ns, whose tone starts 150 ns before the first strobe
+# settles to 5% in 107.7 ns; a band around the level at the first strobe
+# would read 98.4 ns and pass.
+def test_settling_of_a_slow_rise_is_referred_to_the_last_strobe():
+    settle = figures_of(sequence_record(tone_at=450e-9, tau=36e-9))["settle_ns"]
+    assert settle == pytest.approx(107.7, abs=1.0)
+    assert settle > 100
+
+
+@pytest.mark.parametrize("rise", [30e-3, -30e-3])
+def test_settling_of_either_sign(rise):
+    assert figures_of(sequence_record(rise=rise))["settle_ns"] == pytest.approx(20 * math.log(20), abs=1.0)
+
+
+# a level out of the band before a later tone strobe holds the settling
+# until that strobe, whichever strobe it is; the strobes' own kicks do not
+@pytest.mark.parametrize("steps, settle_ns", [((0, 3e-3, 0, 0), 349.5), ((0, 0, 3e-3, 0), 399.5),
+                                              ((0, 3e-3, -3e-3, 0), 399.5),
+                                              ((0, 0, 0, 3e-3), 399.5), ((0, 0, 0, 0), 59.9)])
+def test_settling_waits_for_the_latest_strobe_out_of_band(steps, settle_ns):
+    record = sequence_record(tone_steps=steps, kicks=(6e-3,) * 8)
+    assert figures_of(record)["settle_ns"] == pytest.approx(settle_ns, abs=1.0)
+
+
+@pytest.mark.parametrize("tone_at", [599.8e-9, 760e-9])
+def test_settling_without_record_between_tone_and_strobe_fails(tone_at):
+    record = sequence_record(tone_at=tone_at)
+    difference = record["det"] - record["rep"]
+    edges = measure.strobe_edges(record["time"], record["strobe"], record["vdd"])
+    with pytest.raises(MeasureError):
+        measure.settle_time(record["time"], difference, tone_at, [edge for edge in edges if edge > 500e-9],
+                            -10e-3)
+
+
+def test_garbled_sequence_file_fails(tmp_path):
+    garbled = (CASES / "sequence_garbled.txt").read_text()
+    assert measure.main(["testmode", "--dir", str(CASES), "--file", "sequence_garbled.txt"]) == 2
+    (tmp_path / "testmode.txt").write_text(garbled.replace("e-0l", "e-01"))
+    assert measure.main(["testmode", "--dir", str(tmp_path)]) == 0
+
+
 # the tone level droops or rises over the four tone strobes; the rise is
 # taken at the lowest of them, whichever strobe it falls on
 @pytest.mark.parametrize("steps", [(3e-3, 1e-3, -1e-3, -3e-3), (-3e-3, -1e-3, 1e-3, 3e-3),
