@@ -8,14 +8,13 @@ Auto-zeroed test mode with a -25 dBm tone started in a clock pause
 * -----------------------------------------------------------------------------
 
 * ref is forced at its reading while the zeroing strobes trim the detector.
-* In the pause the tester adds the 10 mV step, then starts the tone 30 ns
-* later, once rep has followed the step.
+* In the pause the tester adds the 10 mV step, and the tone follows once rep
+* has followed the step.
 .param first_burst  = 12
 .param second_burst = 7
 .param auto         = 1
 .param step_before  = 0
 .param step_after   = 10m
-.param t_tone       = {t_pause + 30n}
 .param t_stop       = {t_resume + 6*period + 40n}
 .param tone_dbm     = -25
 .param tone_level   = {tone_dbm}
@@ -25,9 +24,7 @@ Auto-zeroed test mode with a -25 dBm tone started in a clock pause
 * RF source
 * -----------------------------------------------------------------------------
 
-vrf    rf_open  0       dc 0 sin(0 {tone_amp} 2.44g {t_tone})
-rrf    rf_open  rfin    50
-vtone  tone     0       pwl(0 0 {t_tone} 0 {t_tone + 1p} 1)
+.include $ROOT/benches/tone.spi
 
 .include $ROOT/benches/sequence.spi
 

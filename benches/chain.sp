@@ -42,17 +42,40 @@ xfe     rfin rfout clk rst_n test_en autozero en ref tone_req pass done vdd 0 ga
 * an 11.5 um square cap_cmim is 200 fF at the typical corner
 xcload  rfout   0       cap_cmim w=11.5u l=11.5u
 
-.option method=gear reltol=1e-4
+.option reltol=1e-4
+
+* Solver, chosen by the convergence record; a max_step of 0 leaves ngspice's
+* own limit. The idle sources carry the parameters into the control language,
+* which alone sets xtrtol and the method. xtrtol takes whole numbers and only
+* raises trtol above 1, so a value under 1 is set as the trtol option instead.
+.param max_step = 0
+.param xtrtol   = 1
+.param gear     = 1
+vmaxstep  solver_step   0  {max_step}
+vxtrtol   solver_trtol  0  {xtrtol}
+vgear     solver_gear   0  {gear}
 
 .control
 set num_threads=1
+let step_value = @vmaxstep[dc]
+let trtol_value = @vxtrtol[dc]
+let gear_value = @vgear[dc]
+if trtol_value lt 1
+  option trtol=$&trtol_value
+else
+  set xtrtol = $&trtol_value
+end
+if gear_value > 0.5
+  option method=gear
+end
 save v(rfout) v(supply) vsup#branch
 
 * The step is left to the truncation error, which holds it near 7 ps while
 * the tone runs, so only the record is put on a 2 ps grid.
 * The tone stops at 2.1 us and the run goes on until the RF has died out, so
 * the drain currents that the post script splits by block are DC ones.
-tran 1n 2.13u 2.049u
+tran 1n 2.13u 2.049u $&step_value
+rusage all
 show n : ids > currents.txt
 
 setplot new

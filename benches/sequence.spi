@@ -12,10 +12,11 @@
 
 * The including deck sets the clock bursts before and after the pause
 * (first_burst, second_burst), the sequence (auto), the step forced above the
-* reading before and after the pause (step_before, step_after), t_tone and
-* t_stop. ref is read until t_force and forced from then on, and rst_n is
-* released once the filters have settled. Rising clock edge k lies at
-* t_clock + (k - 1) * period, delayed by the pause after the first burst.
+* reading before and after the pause (step_before, step_after) and t_stop,
+* and drives rfin and the tone marker. ref is read until t_force and forced
+* from then on, and rst_n is released once the filters have settled. Rising
+* clock edge k lies at t_clock + (k - 1) * period, delayed by the pause after
+* the first burst.
 .param t_force    = 1u
 .param t_release  = 1.5u
 .param t_clock    = 1.55u
@@ -24,6 +25,13 @@
 .param t_pause    = {t_clock + first_burst*period}
 .param t_resume   = {t_pause + pause}
 .param vdd_step   = 0
+
+* Solver, chosen by the convergence record; a max_step of 0 leaves ngspice's
+* own limit, the tran step
+.param max_step   = 0
+.param xtrtol     = 1
+.param gear       = 0
+.param reltol     = 1e-3
 
 * -----------------------------------------------------------------------------
 * Front end
@@ -85,12 +93,33 @@ vforce force    0  pwl(0 0 {t_force + 10n} 0 {t_force + 11n} 1)
 * Run
 * -----------------------------------------------------------------------------
 
-.tran 10n {t_stop}
+* ngspice takes xtrtol and the method only in the control language, so
+* these idle sources carry the two parameters there. xtrtol takes whole
+* numbers and only raises trtol above 1, so a value under 1 is set as the
+* trtol option instead.
+vxtrtol  solver_trtol  0  {xtrtol}
+vgear    solver_gear   0  {gear}
+vreltol  solver_reltol 0  {reltol}
+
+.tran 10n {t_stop} 0 {max_step}
 
 .control
 set num_threads=1
+let trtol_value = @vxtrtol[dc]
+let gear_value = @vgear[dc]
+let reltol_value = @vreltol[dc]
+option reltol=$&reltol_value
+if trtol_value lt 1
+  option trtol=$&trtol_value
+else
+  set xtrtol = $&trtol_value
+end
+if gear_value > 0.5
+  option method=gear
+end
 save v(tone) v(xdut.strobe) v(xdut.det) v(xdut.rep) v(pass) v(vdd) v(ref) v(track)
 run
+rusage all
 
 * meter reading when the hold starts, and its drift since the start
 meas tran ref_read_v find v(ref) when v(track)=0.5 fall=1

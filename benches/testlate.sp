@@ -99,12 +99,34 @@ vforce force    0  pwl(0 0 {t_force + 10n} 0 {t_force + 11n} 1)
 * Run
 * -----------------------------------------------------------------------------
 
-.tran 10n {t_stop}
+* Solver, chosen by the convergence record; a max_step of 0 leaves ngspice's
+* own limit, the tran step. ngspice takes xtrtol and the method only in the
+* control language, so these idle sources carry the two parameters there.
+* xtrtol takes whole numbers and only raises trtol above 1, so a value under
+* 1 is set as the trtol option instead.
+.param max_step = 0
+.param xtrtol   = 1
+.param gear     = 0
+vxtrtol  solver_trtol  0  {xtrtol}
+vgear    solver_gear   0  {gear}
+
+.tran 10n {t_stop} 0 {max_step}
 
 .control
 set num_threads=1
+let trtol_value = @vxtrtol[dc]
+let gear_value = @vgear[dc]
+if trtol_value lt 1
+  option trtol=$&trtol_value
+else
+  set xtrtol = $&trtol_value
+end
+if gear_value > 0.5
+  option method=gear
+end
 save v(tone) v(xdut.strobe) v(xdut.det) v(xdut.rep) v(pass) v(vdd) v(ref) v(track)
 run
+rusage all
 
 * meter reading when the hold starts, and its drift since the start
 meas tran ref_read_v find v(ref) when v(track)=0.5 fall=1
