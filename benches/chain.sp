@@ -50,7 +50,7 @@ xcload  rfout   0       cap_cmim w=11.5u l=11.5u
 * raises trtol above 1, so a value under 1 is set as the trtol option instead.
 .param max_step = 0
 .param xtrtol   = 1
-.param gear     = 1
+.param gear     = 0
 vmaxstep  solver_step   0  {max_step}
 vxtrtol   solver_trtol  0  {xtrtol}
 vgear     solver_gear   0  {gear}
@@ -70,8 +70,8 @@ if gear_value > 0.5
 end
 save v(rfout) v(supply) vsup#branch
 
-* The step is left to the truncation error, which holds it near 7 ps while
-* the tone runs, so only the record is put on a 2 ps grid.
+* The step is left to the truncation error while the tone runs, so only the
+* record is put on a 2 ps grid.
 * The tone stops at 2.1 us and the run goes on until the RF has died out, so
 * the drain currents that the post script splits by block are DC ones.
 tran 1n 2.13u 2.049u $&step_value
