@@ -93,7 +93,7 @@ SPREAD   := -30,-31,-32,-33,-34,-35,-36
 PATCHED  := tests/patched.sh
 
 .PHONY: review crossings tripgain tripspread mismatch entry iip3levels slips startup-faults \
-        vddstep offset \
+        vddstep offset convergence deq-slip \
         model-records curves sheet
 
 # runs that no row judges, at every corner
@@ -149,6 +149,49 @@ offset: all layout
 # ref settling after test_en rises from normal operation
 entry: all layout
 	signoff sim $(CONFIG) testentry --corner ss_cold,ff_cold --out $(REVIEW)/entry
+
+# Time step of the RF transients against references with a fixed 2 ps maximum
+# step; every run names its whole setting, so the study does not follow the
+# decks' own choice. The references take over an hour each, longer than the
+# front end's time-out, so the study has a configuration of its own.
+STUDY        := signoff/convergence/gadtest_lna_convergence.toml
+CONVERGENCE  := $(REVIEW)/convergence
+SEQUENCE     := --samples 0 --at reltol=1e-3
+SEQUENCE_REF := $(SEQUENCE) --at max_step=2p --at xtrtol=1 --at gear=0
+CHAIN_REF    := --samples 0 --at max_step=2p --at xtrtol=1 --at gear=1
+convergence: all layout
+	-signoff sim $(STUDY) testmode --corner tt,ss_hot,ff_cold $(SEQUENCE_REF) \
+	  --out $(CONVERGENCE)/reference-testmode
+	-signoff sim $(STUDY) autotone --corner tt $(SEQUENCE_REF) --out $(CONVERGENCE)/reference-autotone
+	-signoff sim $(STUDY) chain --corner tt $(CHAIN_REF) --out $(CONVERGENCE)/reference-chain
+	-signoff sim $(STUDY) testmode --corner tt $(SEQUENCE) --at max_step=0 --at gear=0 \
+	  --at xtrtol=0.02,0.05,0.1,0.25,1,2,3,4,7 --out $(CONVERGENCE)/testmode-trapezoidal
+	-signoff sim $(STUDY) testmode --corner tt $(SEQUENCE) --at max_step=0 --at gear=1 \
+	  --at xtrtol=1,3,7 --out $(CONVERGENCE)/testmode-gear
+	-signoff sim $(STUDY) testmode --corner tt $(SEQUENCE) --at max_step=10p --at gear=0 \
+	  --at xtrtol=1,7 --out $(CONVERGENCE)/testmode-step
+	-signoff sim $(STUDY) testmode --corner tt --samples 0 --at reltol=1e-4 --at max_step=0 \
+	  --at gear=0 --at xtrtol=1,3 --out $(CONVERGENCE)/testmode-reltol
+	-signoff sim $(STUDY) testmode --corner tt --samples 0 --at reltol=1e-4 --at max_step=0 \
+	  --at gear=1 --at xtrtol=1 --out $(CONVERGENCE)/testmode-reltol-gear
+	-signoff sim $(STUDY) testmode --corner ss_hot,ff_cold $(SEQUENCE) --at max_step=0 --at gear=0 \
+	  --at xtrtol=1,2 --out $(CONVERGENCE)/testmode-corners
+	-signoff sim $(STUDY) autotone --corner tt $(SEQUENCE) --at max_step=0 --at gear=0 \
+	  --at xtrtol=1,2,3 --out $(CONVERGENCE)/autotone-trapezoidal
+	-signoff sim $(STUDY) chain --corner tt --samples 0 --at max_step=0 --at gear=1 \
+	  --at xtrtol=1,3,7 --out $(CONVERGENCE)/chain-gear
+	-signoff sim $(STUDY) chain --corner tt --samples 0 --at max_step=0 --at gear=0 \
+	  --at xtrtol=1 --out $(CONVERGENCE)/chain-trapezoidal
+	$(PYTHON) -m gadtest.convergence $(CONVERGENCE)/* > doc/records/convergence.md
+
+# the auto-zeroed sequence at ff_cold on a part whose de-Q resistor was cut to
+# about a quarter, which once stopped with "Timestep too small" in the
+# zeroing; the part's flag may go either way, but the run must finish
+deq-slip: all
+	-$(PATCHED) tests/faults/slip_deq_quarter.patch $(REVIEW)/slip-deq \
+	  signoff sim $(CONFIG) autotone --corner ff_cold --samples 0 $(VIEW) --out ../out
+	! grep -l "Timestep too small" $(REVIEW)/slip-deq/out/spec/autotone/*/run.log
+	test -s $(REVIEW)/slip-deq/out/spec/autotone/ff_cold/post.log
 
 # the intercept read at two tone levels
 iip3levels: all layout
