@@ -201,7 +201,19 @@ def study(runs, former):
                           if member["errors"] for name, error in member["errors"].items()
                           if name.endswith("_flag"))
         choice = {"setting": None, "judged": sorted(judged), "former_cost": former_cost,
-                  "flags_agree": flags_agree}
+                  "flags_agree": flags_agree, "direction": None}
+        signs = set()
+        for members in candidates.values():
+            for member in members:
+                if member["failure"]:
+                    continue
+                reference = references[(member["bench"], member["corner"])]
+                for name in JUDGED[member["bench"]]:
+                    if not name.endswith("_flag"):
+                        signs.add((name, member["figures"][name] < reference["figures"][name]))
+        if len(signs) == 1:
+            name, below = signs.pop()
+            choice["direction"] = f"{name} below its reference" if below else f"{name} above its reference"
         if closest is not None:
             choice.update(closest=dict(zip(SETTINGS, closest)),
                           closest_error=worst_error(candidates[closest]),
@@ -242,7 +254,9 @@ def record(runs, former, command, commit):
              "tolerances and the deck are otherwise the bench's own. "
              "A setting holds where its rise or gain lies within 1% of "
              "the reference (a gain in dB as a voltage ratio) and every flag equals the "
-             "reference's. The CPU time is ngspice's own analysis time of one run on one core.",
+             "reference's. The CPU time is ngspice's own analysis time of one run on one core. "
+             "The runs shared a loaded machine, where the CPU time of one deck varied by up to a "
+             "third between runs; the counts of accepted and rejected points do not vary.",
              "", "## 1. References", "",
              "The table below gives each reference run.", "",
              "| Bench | Corner | CPU (s) | Accepted / rejected points | Figures | Run |",
@@ -274,8 +288,9 @@ def record(runs, former, command, commit):
         if trial["errors"] is None:
             error = "no reference" if not trial["compared"] else "-"
         else:
-            error = ", ".join(f"{name} {value * 100:.2f}%" if math.isfinite(value)
-                              else f"{name} differs" for name, value in trial["errors"].items())
+            error = ", ".join(f"{name} {'same' if value == 0 else 'differs'}" if name.endswith("_flag")
+                              else f"{name} {value * 100:.2f}%"
+                              for name, value in trial["errors"].items())
         holds = "yes" if trial["held"] else ("-" if not trial["compared"] else "no")
         former_mark = " (former)" if key_of(trial["setting"]) == key_of(former[trial["bench"]]) else ""
         lines.append(f"| {trial['bench']} | {trial['corner']} | {name_of(trial['setting'])}"
@@ -299,6 +314,8 @@ def record(runs, former, command, commit):
                          f"{choice['closest_error'] * 100:.1f}% where it was run{cost}.")
             if choice["flags_agree"]:
                 text += " Every flag of every run agrees with its reference."
+            if choice.get("direction"):
+                text += f" Every run reads {choice['direction']}."
             lines.append(text)
         else:
             saving = (f", {choice['cost'] / choice['former_cost']:.2f} of the former "
