@@ -22,7 +22,8 @@ TEST_DBM    = -25.0
 LOWEST_DBM  = -40.0
 RESOLUTION  = 0.25          # dB of tone between the last clear and first passing level
 TARGET_DB   = 11.0          # trip gain that the forced step is chosen for
-STEP_MARGIN = 0.5e-3        # each side of the forced step, to show the flag flips there
+STEP_SPAN   = 2e-3          # each side of the rise, where the forced step is searched
+STEP_RESOLUTION = 0.1e-3
 
 SEQUENCES = {"default": ("testmode", "benches/testmode.sp"),
              "auto":    ("autotone", "benches/autotone.sp")}
@@ -144,17 +145,20 @@ def search(part, sequences, forced_step, resolution=RESOLUTION):
         figures[f"{name}_trip_dbm"] = 0.5 * sum(bracket)
         figures[f"{name}_trip_gain_db"] = trip_gain(figures["gain_db"], bracket)
 
-    # The step that puts the auto-zeroed trip at the target gain is the rise
-    # that a part of that gain gives, and the flag flips across it.
+    # The step that puts the auto-zeroed trip at the target gain, found by
+    # bisection around the rise that a part of that gain gives. The flag sets
+    # below the step and clears above it, so the search runs on its negative.
     if forced_step:
         tone = TEST_DBM - (figures["gain_db"] - TARGET_DB)
         rise = part.sequence("auto", {"tone_dbm": tone})["rise_mv"] * 1e-3
-        below = part.passes("auto", tone, step_after=rise - STEP_MARGIN)
-        above = part.passes("auto", tone, step_after=rise + STEP_MARGIN)
-        if not below or above:
-            raise MeasureError(f"the flag does not flip across a step of {rise * 1e3:.2f} mV "
-                               f"at {tone:.2f} dBm")
-        figures["auto_step_mv"] = rise * 1e3
+        try:
+            low, high = bisect(lambda negative: part.passes("auto", tone, step_after=-negative),
+                               -(rise + STEP_SPAN), -(rise - STEP_SPAN), STEP_RESOLUTION)
+        except MeasureError:
+            raise MeasureError(f"at {tone:.2f} dBm the flip of the flag lies outside steps of "
+                               f"{(rise - STEP_SPAN) * 1e3:.2f} to {(rise + STEP_SPAN) * 1e3:.2f} mV") from None
+        figures["auto_step_mv"] = -0.5 * (low + high) * 1e3
+        figures["auto_step_rise_mv"] = rise * 1e3
     figures["runs"] = part.count
     return figures
 

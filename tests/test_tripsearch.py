@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from gadtest.table import MeasureError
-from gadtest.tripsearch import bisect, main, render, spread, summary, trip_gain
+from gadtest.tripsearch import bisect, main, render, search, spread, summary, trip_gain
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -112,3 +112,47 @@ def test_render_sets_the_tone_once():
 def test_render_unknown_parameter_fails():
     with pytest.raises(MeasureError):
         render("benches/testmode.sp", ROOT, "header.spice", "cells.spice", {"no_such": 1.0})
+
+
+# -----------------------------------------------------------------------------
+# Whole search on a made-up part
+# -----------------------------------------------------------------------------
+
+class MadeUpPart:
+    """A part of 18 dB whose flags follow a rise law: rise 2 mV per dB of
+    tone around 10.5 mV at -32.5 dBm, and the flag sets where the rise
+    exceeds the step by the offset."""
+
+    count = 0
+
+    def __init__(self, offset_mv):
+        self.offset = offset_mv * 1e-3
+
+    def rise(self, tone):
+        return 10.5e-3 + 2e-3 * (tone + 32.5)
+
+    def gain(self):
+        return 18.0
+
+    def sequence(self, name, params):
+        return {"rise_mv": self.rise(params["tone_dbm"]) * 1e3}
+
+    def passes(self, name, tone, step_after=10e-3):
+        self.count += 1
+        return self.rise(tone) > step_after + self.offset
+
+
+@pytest.mark.parametrize("offset_mv", [0.0, 0.6, -0.6])
+def test_forced_step_follows_the_flag_not_the_rise(offset_mv):
+    part = MadeUpPart(offset_mv)
+    figures = search(part, ["auto"], True)
+    # at the 11 dB tone, -32 dBm, the rise is 11.5 mV
+    assert figures["auto_step_rise_mv"] == pytest.approx(11.5)
+    assert figures["auto_step_mv"] == pytest.approx(11.5 - offset_mv, abs=0.1)
+    # the 10 mV step trips where the rise reaches 10 mV plus the offset
+    assert figures["auto_trip_gain_db"] == pytest.approx(18.0 - 7.75 + offset_mv / 2.0, abs=0.15)
+
+
+def test_forced_step_outside_its_span_fails():
+    with pytest.raises(MeasureError):
+        search(MadeUpPart(3.0), ["auto"], True)
