@@ -132,7 +132,7 @@ tripspread: all layout
 	$(PYTHON) -m gadtest.tripsearch --summary $(SPREAD)/spec/tripspread/tt_sample_* \
 	  | tee doc/records/tripspread.txt
 
-# The nominal part's trip gain in both sequences at every corner, and the
+# The nominal part's auto-zeroed trip gain at every corner, and the
 # forced step that puts the auto-zeroed trip at 11 dB, on the schematic
 tripcorners: all layout
 	signoff sim $(CONFIG) tripcorners --corner $(CORNERS) --samples 0 --schematic $(JOBS) \
