@@ -36,7 +36,13 @@ to R41 in the review of the plan for the auto-zeroed screen and the
 power-down. Their figures come from the sources that added both, with
 ``lna``, ``bias`` and ``buffer`` extracted. Unless a row names another run,
 a figure comes from the whole ``signoff run signoff/gadtest_lna.toml`` of
-those sources. R21 and R27 are not closed.
+those sources. R27 is not closed.
+
+Rows R43 to R53 were found in the review of the auto-zeroed screen and the
+power-down as built, and in the review of the plan for the sign-off cost and
+the trim repairs. Their figures come from the runs that each row names, on
+the sources that added the seven-bit trim, the restart guard and the later
+tone; the whole ``signoff run`` of those sources is in section 7.
 
 2. Findings
 ===========
@@ -386,11 +392,11 @@ The table below holds one row for each finding.
      - The trip spread record used 1 dB tone steps, the nominal gain for
        every sample and sources older than the kit's clock gate.
      - minor
-     - Not rerun. The record with each sample's own gain and 0.25 dB steps,
-       for both sequences, needs about 9 tone levels for each of the 20
-       samples, some 12 CPU hours of ``testmode`` on the extraction.
-     - ``make tripspread`` (not rerun)
-     - Open, listed in ``signoff/pending``.
+     - A command bench, ``tripspread``, gives each mismatch sample its own
+       gain from the ``ac`` deck and bisects its tone to 0.25 dB in both
+       sequences.
+     - ``make tripspread`` (record in ``doc/records/tripspread.txt``)
+     - See section 3.
    * - R22
      - Every case of the sequencer bench decided the same on all four
        strobes of a phase, so a sequencer that read only the first strobe
@@ -444,10 +450,11 @@ The table below holds one row for each finding.
      - The kit generator's full-length source and drain straps couple M1's
        drain to ``src`` and ``out``.
      - major
-     - Not done. With vias on one end of each finger the core was drawn,
-       but Magic's extraction of it did not finish within 20 minutes,
-       against about 2 s for the landed drawing (design failure note on the
-       stalled extraction).
+     - Not done. With the generator's one-end via option the core draws,
+       but ext2spice then loops forever on an infinite capacitance of bare
+       diffusion stripes under the straps (traced with a backtrace, design
+       failure note on the stalled extraction). The extraction itself ends
+       in under 2 s; the landed drawing extracts in about 2 s.
      - ``signoff extract signoff/lna.toml lna``
      - M1's drain keeps 254 fF of wiring, 119 fF of it to ``src`` and 96 fF
        to ``out``. Open, listed in ``signoff/pending``.
@@ -713,6 +720,42 @@ The table below holds one row for each finding.
        report on the routed sequencer), beside the 0.148 uA simulated at
        ss_hot. The fast and hot crossing stays at 1.48 uA, listed in
        ``signoff/pending``.
+   * - R52
+     - The CI budget was not supported by the figures: only the later tone
+       was a sure saving, and the one step setting tried moved the rise.
+     - major
+     - The tone starts 150 ns before the first tone strobe and stops at a
+       whole RF cycle after the last tone decision, in ``testmode`` and
+       ``autotone`` (the tester's pattern keeps its longer wait). The time
+       step of every RF transient was set from a convergence study against
+       references with a fixed 2 ps maximum step. No setting tried keeps
+       the test sequences' rise within 1% of the reference, so they keep
+       their setting; ``chain`` moves to trapezoidal integration.
+     - ``make convergence`` (record in ``doc/records/convergence.md``); the
+       CPU and wall time of CI (section 7)
+     - At tt the later tone takes a ``testmode`` run from 200 to 124 CPU s
+       and ``autotone`` from 247 to 145 s with every figure unchanged but
+       the settling (new definition, R53) and the auto-zeroed rise
+       (-0.3%, the tone now follows the step by 150 ns). Against the 2 ps
+       references the test sequences' setting reads the rise 3.9% (tt),
+       5.5% (ss_hot) and 4.0% (``autotone``) low; the closest setting
+       tried, trtol 0.02, is still 2.1% low at 3.7 times the CPU. Every
+       flag agrees with its reference. ``chain`` holds 0.47% at 0.89 of
+       its former CPU. The ff_cold reference was not run.
+   * - R53
+     - A later tone hides a slow detector from the settling row, because
+       the 5% band was referred to the level at the first tone strobe.
+     - minor
+     - The band is referred to the level before the last tone strobe, over
+       the window from the tone's start; after the first tone strobe only
+       the level just before each strobe is compared, because each strobe
+       kicks ``det`` for about 40 ns.
+     - Measurement tests with a known slow rise; ``detector_settling`` at
+       every corner
+     - A first-order rise of 36 ns (true 5% settling 108 ns) with the tone
+       150 ns before the first strobe reads 107.7 ns and fails the 100 ns
+       limit. At tt the new definition reads 40.06 ns where the old one
+       read 42.24 ns on the same run.
 
 3. Gain screen
 ==============
