@@ -174,11 +174,11 @@ the crossings. Section 11 lists the miss.
 The simulated sequencer draws nothing from vdd, so the leakage of its
 standard cells is added from the kit's Liberty. OpenROAD's power report on
 the routed sequencer with the slow Liberty at 1.08 V and 125 C, above every
-corner's temperature, gives 134.7 nW of cell leakage, which is 0.125 uA from
+corner's temperature, gives 141.7 nW of cell leakage, which is 0.131 uA from
 vdd (`make leakage`, routed design, each cell's state-dependent leakage
 weighted by OpenSTA's default state probabilities). With it the largest
-supply current with `en` low at the four corners becomes 0.273 uA at ss_hot
-(0.148 uA simulated and 0.125 uA of cell leakage).
+supply current with `en` low at the four corners becomes 0.279 uA at ss_hot
+(0.148 uA simulated and 0.131 uA of cell leakage).
 
 With the start-up device of either bias loop left out, in the schematic and
 the drawing alike, that loop stays at zero current after `en` rises and the
@@ -594,6 +594,26 @@ the transistors' trip gain with the -25 dBm tone (schematic).
   (`make offset`).
 - The core's fingers keep their full-length source and drain straps, which
   load M1's drain with 254 fF of wiring (design review, R27).
+- Against references with a fixed 2 ps maximum step, the test sequences'
+  time step reads the detector's rise 3.9% (tt), 5.5% (ss_hot) and 4.0%
+  (`autotone`, tt) low, and no cheaper or dearer setting tried holds within
+  1% (`make convergence`). The flags agree with the references in every
+  run. The rise rows therefore hold with that much more margin than printed,
+  and the trip records read about 0.2 dB high, since 4% of the 10 mV step is
+  0.4 mV at 2.0 mV per dB. The ff_cold reference was not run.
+- The extraction without its wiring capacitance gives 17.41 dB of gain at tt
+  against the schematic's 17.70 dB, 0.30 dB apart rather than within the
+  0.1 dB aimed at, because the kit's device parameters differ between the
+  two views (design review, R48, `make views`).
+- `ref` needs 2.38 us to settle within 0.5 mV after `test_en` rises at
+  ss_cold, so the pattern's 4 us wait leaves 1.68 times that, not twice.
+- The trim's range covers 8 mV of offset, but not 8 mV together with a 5 mV
+  supply step between the reading and the zeroing: the code then pins at 127
+  and the part fails at tt, ss_cold and ff_cold (section 6.2).
+- The auto-zeroed sequence with a part whose de-Q resistor was cut to a
+  quarter once stopped with "Timestep too small" in the zeroing at ff_cold.
+  On these sources it finishes (`make deq-slip`, flag 0, rise 5.27 mV), so
+  the stop was not reproduced and its cause is not known.
 - The detector and the comparator are not drawn, and the macro is not
   assembled: no layout holds the drawn blocks, the detector, the comparator
   and the routed sequencer together, so no DRC or LVS of the whole macro was
@@ -624,7 +644,11 @@ Every figure above names the run that made it, from the list below.
 | Curves | `make curves` | section 10 |
 | Model records | `make model-records` | sections 6.3, 6.4 and 7 records |
 | Trip | `make tripgain`, `make tripgain TRIPAT=ss_cold`, `make tripspread` with `VIEW=--schematic` where marked | section 6.4 |
-| Trim transfer | `signoff sim` of the `dactrim` design bench at each corner, single runs | section 6.2 |
+| Trim transfer | `signoff sim` of the `dactrim` bench at each corner, single runs | section 6.2 |
+| Trip search | `make tripspread`, `make tripcorners` | section 6.4 |
+| Views of the extraction | `make views` | section 11 |
+| Time step | `make convergence`, kept in `doc/records/convergence.md` | section 11 |
+| De-Q slip | `make deq-slip` | section 11 |
 | Supply step | `make vddstep` | section 6.3 |
 | Comparator offset | `make offset` | section 11 |
 | Coils | `make coil` | section 5 |
