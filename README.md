@@ -157,11 +157,17 @@ make test       # unit tests, the rules, then signoff run on every configuration
 
 The design-review runs, outside CI, are `make review` (vdd impedance,
 comparator trip point, late tone), `make crossings`, `make tripgain`,
-`make tripspread`, `make mismatch`, `make entry`, `make release` (the
-sequencer's start after the entry), `make iip3levels`, `make slips`,
+`make tripspread` (each mismatch sample's trip gain in both sequences),
+`make tripcorners` (the auto-zeroed trip gain and the forced step for an
+11 dB trip at every corner), `make mismatch`, `make entry`, `make release`
+(the sequencer's start after the entry), `make iip3levels`, `make slips`,
 `make startup-faults`, `make vddstep` (a 5 mV supply step after the reading,
-both sequences), `make offset` (the comparator's trip point over 20 samples)
-and `make leakage` (the routed sequencer's cell leakage at 125 C). The records too long for CI run on
+both sequences), `make offset` (the comparator's trip point over 20
+samples), `make leakage` (the routed sequencer's cell leakage at 125 C),
+`make views` (the extraction's devices against the schematic's),
+`make convergence` (the time step of the RF transients against 2 ps
+references) and `make deq-slip` (the auto-zeroed sequence on a part with its
+de-Q resistor cut). The records too long for CI run on
 the real-number model with `make model-records`, and `make sheet` and
 `make curves` make the datasheet's table and curves; their results are kept
 in `doc/records/` and `doc/plots/`. `make coil` prints L and Q of the three
