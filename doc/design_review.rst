@@ -815,45 +815,46 @@ extraction).
 Spread over the mismatch samples
 --------------------------------
 
-``make tripspread VIEW=--schematic`` runs ``testmode`` over the 20 mismatch
-samples at tt at tones from -30 to -36 dBm in 1 dB steps, with the drawn
-blocks from their schematics. Each sample's trip is the midpoint of the step
-in which its flag first sets, since interpolating the rise would leave out
-the comparator's offset; each figure is therefore within 0.5 dB.
+``make tripspread`` runs the command bench ``tripspread`` over the 20
+mismatch samples at tt with the drawn blocks from their schematics. For each
+sample it takes the sample's own gain from the ``ac`` deck, then bisects the
+tone between -40 and -25 dBm to 0.23 dB in each sequence, and the trip gain
+is the gain less the distance from -25 dBm down to the middle of the last
+bracket. It ran on the sources with the seven-bit trim and the restart
+guard, before the later tone (commit 026395d); the later tone leaves the
+flags unchanged (R52). The record is ``doc/records/tripspread.txt``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 30 14 14 14 14 14
 
-   * - Trip gain (dB)
-     - Samples
-     - Sample numbers
-   * - 12.2
-     - 1
-     - 19
-   * - 11.2
-     - 9
-     - 1, 2, 3, 7, 9, 14, 15, 16, 18
-   * - 10.2
-     - 5
-     - 4, 5, 6, 10, 11
-   * - 9.2
-     - 3
-     - 8, 12, 17
-   * - 8.2
-     - 1
-     - 20
-   * - 7.2
-     - 1
-     - 13
+   * - Sequence
+     - Mean (dB)
+     - Sigma (dB)
+     - Lowest (dB)
+     - Highest (dB)
+     - Target sigma (dB)
+   * - default
+     - 10.46
+     - 0.94
+     - 8.91
+     - 11.86
+     -
+   * - auto-zeroed
+     - 10.65
+     - 0.10
+     - 10.45
+     - 10.87
+     - at most 0.4
 
-The samples spread from 7.2 to 12.2 dB (mean 10.35 dB, sigma 1.23 dB)
-against 10.66 dB for the nominal part, which is the screen's resolution: a
-part's offsets move its trip by about 1.2 dB (one sigma), so the window of
-9 to 11 dB holds for the nominal part and not for every part. The same sweep
-stopped at -34 dBm left samples 13 and 20 outside it; the sweep was extended
-to -36 dBm to bracket them. A larger comparator input pair would narrow the
-spread; that is not done in this review.
+The auto-zeroed sequence removes the offsets of the detector pair and the
+comparator, and its spread is about a tenth of the default sequence's. Its
+sigma is near the bisection's own step, so it is an upper estimate rather
+than a resolved figure. Against the 2 ps references the test sequences read
+the rise about 4% low (R52), so both records read the trip about 0.2 dB
+high. The earlier record, in 1 dB steps with the nominal gain for every
+sample and on sources before the kit's clock gate, gave a sigma of 1.23 dB
+for the default sequence.
 
 Planted slips
 -------------
