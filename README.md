@@ -108,12 +108,12 @@ block's supply current, the coils, the test mode and the model.
 The gain screen: with the -25 dBm tone, the default sequence's flag sets for
 a nominal part down to a gain at `rfout` of 9.33 to 10.66 dB over the four
 corners (schematic; 9.21 dB at ss_cold extracted, `make tripgain` on the
-sources before the trim), and the real-number model puts it at 9.41 to
-10.80 dB. Over 20 mismatch samples at tt the trip gain spreads over 7.2 to
-12.2 dB (sigma 1.23 dB, schematic, same sources), which is that screen's
-resolution. The auto-zeroed sequence trims the detector pair and the
-comparator onto each other before the tone and leaves at most 0.40 mV; its
-own spread has not been recorded yet.
+sources before the trim), and the real-number model puts it at 9.18 to
+10.73 dB. Over 20 mismatch samples at tt, each with its own gain and its
+tone bisected to 0.23 dB, the default sequence trips at 8.91 to 11.86 dB
+(sigma 0.94 dB) and the auto-zeroed one at 10.45 to 10.87 dB (sigma
+0.10 dB), schematic, `make tripspread`. The datasheet, section 6.4, gives
+the auto-zeroed trip at every corner.
 
 The three coils scale the cited spiral at equal Q, which is 8.81 at 2.44 GHz
 for each of them (`make coil`, from the coil model's Y parameters).
