@@ -374,9 +374,9 @@ every corner is in the second table below.
 | Corner | Transistors, schematic (dB) | Transistors, extracted (dB) | Model (dB) | Tone that puts the trip at 11 dB (model) |
 |---|---|---|---|---|
 | tt | 10.66 | | 10.73 | -25.27 dBm |
-| ss_hot | 10.61 | | 10.80 | -25.20 dBm |
-| ss_cold | 9.33 | 9.21 | 9.41 | -26.58 dBm |
-| ff_cold | 10.54 | | 10.32 | -25.69 dBm |
+| ss_hot | 10.61 | | 10.73 | -25.27 dBm |
+| ss_cold | 9.33 | 9.21 | 9.18 | -26.81 dBm |
+| ff_cold | 10.54 | | 10.50 | -25.51 dBm |
 
 The trip gain of the nominal part lies between 9.2 and 10.8 dB at every
 corner, so the flag fails every nominal part whose gain has fallen some 5 to
