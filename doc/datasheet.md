@@ -351,6 +351,7 @@ trip by 0.50 dB.
 |---|---|---|
 | Tone level at `rfin`, available power into 50 ohm | -25 dBm | 1.0 dB per dB of tone error |
 | Step forced above the reading | 10 mV, 10 ns after the reading | 0.50 dB per mV of step error |
+| Step added in the pause, auto-zeroed sequence | 10 mV; 10.9 mV at 27 C and 85 C, 14.8 mV at -40 C for slow and 11.1 mV for fast parts put the trip at 11.0 dB (section 6.4) | 0.50 dB per mV of step error |
 | Wait from `test_en` rising to the reading | 4 us, 1.68 times the 2.38 us that `ref` needs to settle within 0.5 mV (ss_cold) | the drift left at the reading moves the threshold, 0.50 dB per mV |
 | Force to release of `rst_n` | 490 ns | not simulated shorter |
 | `clk` | 20 MHz, 24 ns high phase, 1 ns edges, low at the release | a shorter high phase is not simulated |
@@ -395,6 +396,24 @@ seven-bit trim before the later tone; record in
 |---|---|---|---|
 | Default | 10.46 | 0.94 | 8.91 to 11.86 |
 | Auto-zeroed | 10.65 | 0.10 | 10.45 to 10.87 |
+
+The auto-zeroed sequence's trip gain for the nominal part with the 10 mV
+step is given in the table below, with the step that the tester must force
+in the pause instead to put the trip at 11.0 dB, found by bisection of the
+step to 0.1 mV at the tone of an 11 dB part (`make tripcorners`, schematic,
+these sources with the later tone; record in `doc/records/tripcorners.txt`).
+The detector's conversion grows as the temperature falls, so the step
+depends on the test temperature.
+
+| Corner | Gain at `rfout` (dB) | Trip gain with 10 mV (dB) | Step for an 11.0 dB trip (mV) | Rise of an 11 dB part (mV) |
+|---|---|---|---|---|
+| tt, 27 C | 17.70 | 10.56 | 10.92 | 10.45 |
+| ss_hot, 85 C | 16.65 | 10.68 | 10.86 | 10.70 |
+| ss_cold, -40 C | 16.36 | 8.98 | 14.83 | 14.30 |
+| ff_cold, -40 C | 18.31 | 10.46 | 11.08 | 10.49 |
+
+The step lies 0.2 to 0.6 mV above the rise, because the tone strobes trip
+the comparator slightly off the level that the zeroing strobes found.
 
 The default sequence's spread is the resolution of its screen. The
 auto-zeroed sequence's sigma lies near the bisection's step and within the
