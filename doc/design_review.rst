@@ -856,6 +856,15 @@ high. The earlier record, in 1 dB steps with the nominal gain for every
 sample and on sources before the kit's clock gate, gave a sigma of 1.23 dB
 for the default sequence.
 
+The auto-zeroed trip of the nominal part at every corner, and the step that
+the tester must force in the pause to put it at 11.0 dB, come from ``make
+tripcorners`` (schematic, record ``doc/records/tripcorners.txt``): 10.56 dB
+and 10.92 mV at tt, 10.68 dB and 10.86 mV at ss_hot, 8.98 dB and 14.83 mV at
+ss_cold, 10.46 dB and 11.08 mV at ff_cold. The step is found by bisection of
+the flag to 0.1 mV; a first version took the rise of an 11 dB part as the
+step, and at ss_cold and ff_cold the flag still set with 0.5 mV more, so the
+tone strobes trip 0.2 to 0.6 mV off the zeroed level.
+
 Planted slips
 -------------
 
