@@ -13,6 +13,9 @@ Auto-zeroed test mode with a -25 dBm tone started in a clock pause
 .param first_burst  = 21
 .param second_burst = 7
 .param auto         = 1
+* Gear integration, because trapezoidal integration stopped with "Timestep
+* too small" in a zeroing strobe at ss_hot; only flags are judged here
+.param gear         = 1
 .param step_before  = 0
 .param step_after   = 10m
 .param t_stop       = {t_resume + 6*period + 40n}

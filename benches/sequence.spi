@@ -12,7 +12,8 @@
 
 * The including deck sets the clock bursts before and after the pause
 * (first_burst, second_burst), the sequence (auto), the step forced above the
-* reading before and after the pause (step_before, step_after) and t_stop,
+* reading before and after the pause (step_before, step_after), the
+* integration method (gear) and t_stop,
 * and drives rfin and the tone marker. ref is read until t_force and forced
 * from then on, and rst_n is released once the filters have settled. Rising
 * clock edge k lies at t_clock + (k - 1) * period, delayed by the pause after
@@ -30,7 +31,6 @@
 * own limit, the tran step
 .param max_step   = 0
 .param xtrtol     = 1
-.param gear       = 0
 .param reltol     = 1e-3
 
 * -----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ Test mode with a -25 dBm tone started in a clock pause
 .param first_burst  = 6
 .param second_burst = 7
 .param auto         = 0
+.param gear         = 0
 .param step_before  = 10m
 .param step_after   = 10m
 .param t_stop       = {t_resume + 6*period + 40n}
