@@ -730,7 +730,11 @@ The table below holds one row for each finding.
        step of every RF transient was set from a convergence study against
        references with a fixed 2 ps maximum step. No setting tried keeps
        the test sequences' rise within 1% of the reference, so they keep
-       their setting; ``chain`` moves to trapezoidal integration.
+       their setting; ``chain`` moves to trapezoidal integration. The
+       auto-zeroed decks then move to gear integration, because
+       trapezoidal integration stopped in a zeroing strobe at ss_hot in the
+       whole sign-off run (design failure note); their rows judge flags
+       alone.
      - ``make convergence`` (record in ``doc/records/convergence.md``); the
        CPU and wall time of CI (section 7)
      - At tt the later tone takes a ``testmode`` run from 200 to 124 CPU s
