@@ -638,8 +638,10 @@ the transistors' trip gain with the -25 dBm tone (schematic).
   and the part fails at tt, ss_cold and ff_cold (section 6.2).
 - The auto-zeroed sequence with a part whose de-Q resistor was cut to a
   quarter once stopped with "Timestep too small" in the zeroing at ff_cold.
-  On these sources it finishes (`make deq-slip`, flag 0, rise 5.27 mV), so
-  the stop was not reproduced and its cause is not known.
+  With the seven-bit trim and trapezoidal integration it finishes (`make
+  deq-slip`, flag 0, rise 5.18 mV), so the stop was not reproduced and its
+  cause is not known. It was not rerun after the auto-zeroed decks moved to
+  gear integration.
 - The detector and the comparator are not drawn, and the macro is not
   assembled: no layout holds the drawn blocks, the detector, the comparator
   and the routed sequencer together, so no DRC or LVS of the whole macro was
