@@ -745,7 +745,11 @@ The table below holds one row for each finding.
        5.5% (ss_hot) and 4.0% (``autotone``) low; the closest setting
        tried, trtol 0.02, is still 2.1% low at 3.7 times the CPU. Every
        flag agrees with its reference. ``chain`` holds 0.47% at 0.89 of
-       its former CPU. The ff_cold reference was not run.
+       its former CPU. The ff_cold reference was not run. The auto-zeroed
+       sequence at ff_cold on a part with its de-Q resistor cut to a
+       quarter finishes (``make deq-slip``, flag 0, rise 5.18 mV, seven-bit
+       trim with trapezoidal integration), so the stop once reported there
+       was not reproduced.
    * - R53
      - A later tone hides a slow detector from the settling row, because
        the 5% band was referred to the level at the first tone strobe.
