@@ -1147,35 +1147,36 @@ each block's share. With ``test_en`` low the detector's current sinks are
 off.
 
 CPU time, with ``lna``, ``bias`` and ``buffer`` drawn and every row on their
-extraction (user time from ``/usr/bin/time`` on this machine's 8 cores):
+extraction (user plus system time from ``/usr/bin/time`` on this machine's 8
+cores):
 
-- The whole ``signoff run signoff/gadtest_lna.toml`` with the auto-zeroed
-  screen and the power-down: 229 CPU minutes for the whole ``bash .ci/run`` (user plus system time),
-  of which this run is the bulk: its spec check took 26.0 minutes and its
-  faults check 10.4 minutes of wall time on 8 cores. That is over the 180 CPU minutes
-  budgeted for this stage. The earlier stage's run took 104.6 CPU minutes.
-- One ``testmode`` run at tt took 163 CPU seconds on the sources before this
-  stage and 277 s on them, both measured in one sitting with ``signoff sim
-  signoff/gadtest_lna.toml testmode --corner tt --samples 0 -j 1``. ngspice's
-  own counters (``rusage all``) show the same 25,300 accepted time points,
-  the matrix load up from 160 to 206 s with the added devices (the kit's
-  cells behind the sequencer, the trim DAC's switches, the bias's switches)
-  and the factorisation up from 7.5 to 48.9 s. Ten sources that set the
-  sequencer's logic levels from the vdd node caused most of the latter; they
-  now take the nominal supply parameter, which brought the factorisation
-  back to 15.6 s. The rest of the increase remains, so the CPU budget is not
-  met; ``signoff/pending`` carries it as a comment.
-- Per bench in that run: the 24 ``testmode`` runs (the 20 mismatch
-  samples among them) took 121 of the 205 run-minutes of the spec check,
-  ``iip3`` 18, ``autotone`` 17, ``zeroing`` 11, the model 11, ``chain`` 10
-  and ``testquiet`` 9, each run's own wall time while eight shared the cores.
-- The design-review runs outside CI were each run alone: ``make offset``
-  (``trip`` over 20 samples) 48.0 CPU minutes, the first ``make crossings``
-  and ``make tripspread`` as in the earlier stage.
-
-CI: ``bash .ci/run`` on a clean clone of main with ../shared beside it and
-an empty HOME took 37 minutes 34 seconds of wall time on 8 cores (apt and pip installs, the
-unit tests, the rules and ``signoff run`` on the four configurations),
-against the 28 minutes budgeted for this stage. It ended with exit 0 and SIGNOFF PASS
-for every configuration, but over the 28 minutes budgeted;
-``signoff/pending`` carries the miss as a comment.
+- CI on commit 05b284b, with the seven-bit trim, the restart guard, the
+  later tone and the auto-zeroed decks on gear integration: ``bash .ci/run``
+  on a clean clone of main with ../shared beside it and an empty HOME took
+  26 minutes 45 seconds of wall time and 176.7 CPU minutes, and ended with
+  exit 0, 312 unit tests passed and SIGNOFF PASS for every configuration.
+  The front end's spec check took 20.4 minutes of wall time and its faults
+  check 5.3 minutes. The wall time is over the 25 minutes of this stage's
+  budget; ``signoff/pending`` carries the miss as a comment.
+- Per bench in that run, from ngspice's own elapsed time in each run's log
+  while eight runs shared the cores: the 24 ``testmode`` runs (20 mismatch
+  samples among them) took 72.2 run-minutes, ``autotone`` 17.9 (4 runs),
+  the faults' reruns 10.0, ``chain`` 6.6, ``testquiet`` 6.5 (24 runs) and
+  ``autoquiet`` 2.2. The benches whose logs print no elapsed time (``ac``,
+  ``noise``, ``iip3``, ``stability``, ``startup``, ``zeroing``,
+  ``dactrim``, ``powerdown``, ``wakeup``, the model, the logic and the flow)
+  make up the rest and were not split.
+- The stage before took 229 CPU minutes and 37 minutes 34 seconds. A
+  ``testmode`` run at tt now takes 124 CPU s at light load against 200 s
+  before the later tone, and ``autotone`` 145 s against 247 s
+  (``signoff sim ... -j 1``); ``chain`` on trapezoidal integration takes
+  0.89 of its former CPU. The auto-zeroed decks on gear integration cost
+  more than they did on trapezoidal integration; their runs at tt were not
+  timed alone.
+- An earlier CI run of this stage, on commit ae394da with trapezoidal
+  integration in every test sequence, took 178.3 CPU minutes and
+  36 minutes 20 seconds while other runs loaded the machine, and failed the
+  two auto-zeroed flag rows at ss_hot (design failure note).
+- The design-review runs outside CI: the convergence references took 74 to
+  105 CPU minutes each, ``make tripspread`` some 15 runs of the schematic per
+  sample, and ``make tripcorners`` 16 runs per corner.

@@ -73,19 +73,19 @@ mixed netlist as "met on the schematic".
 | Supply power (`chain.power_mw`) | at most 12 mW | 7.10 mW | tt | extracted core |
 | Stability factor mu, 0.1 to 20 GHz (`stability.mu_min`) | at least 1.0 | 1.17 | ss_cold | extracted core |
 | Bias start-up (`startup.start_us`) | at most 10 us | 0.29 us | ss_cold | extracted bias |
-| Transient gain of the whole front end (`chain.gain_db`) | at least 11 dB | 16.91 dB at tt, 15.18 dB worst | ss_cold | extracted core |
-| Detector rise at -25 dBm (`testmode.rise_mv`) | at least 20 mV | 30.08 mV | ss_hot | extracted core, schematic detector |
-| Detector settling (`testmode.settle_ns`) | at most 100 ns | 59.7 ns | ss_hot | extracted core, schematic detector |
+| Transient gain of the whole front end (`chain.gain_db`) | at least 11 dB | 16.94 dB at tt, 15.22 dB worst | ss_cold | extracted core |
+| Detector rise at -25 dBm (`testmode.rise_mv`) | at least 20 mV | 30.10 mV | ss_hot | extracted core, schematic detector |
+| Detector settling (`testmode.settle_ns`) | at most 100 ns | 55.98 ns | ss_hot | extracted core, schematic detector |
 | Pass flag with the tone (`testmode.pass_flag`) | 1 | 1 at every corner | all | extracted core, schematic detector and comparator |
 | Pass flag without a tone (`testquiet.pass_flag`) | 0 | 0 at every corner | all | extracted core, schematic detector and comparator |
-| Detector rise, 20 mismatch samples | at least 20 mV | 33.61 mV | tt | extracted core, schematic detector |
+| Detector rise, 20 mismatch samples | at least 20 mV | 33.45 mV | tt | extracted core, schematic detector |
 | Pass and clear flags, 20 mismatch samples | 1 and 0 | right in every sample | tt | extracted core, schematic detector and comparator |
 | Model gain against the transistors (`model.gain_error_db`) | at most 0.5 dB | 0.030 dB | ss_hot | model against extracted core |
 | Failed checks of the sequencer bench (`logic.failures`) | 0 | 0 | | RTL and model in Icarus |
 | Unknown outputs after reset (`logic.unknown_outputs`) | 0 | 0 | | RTL in Icarus |
 | Route violations of the sequencer (`flow.route_violations`) | 0 | 0 | | routed on sg13g2_stdcell |
-| Worst setup slack (`flow.setup_slack_ns`) | at least 0 ns | 13.77 ns | slow Liberty, 5% derate | routed |
-| Worst hold slack (`flow.hold_slack_ns`) | at least 0 ns | 0.131 ns | fast Liberty, 5% derate | routed |
+| Worst setup slack (`flow.setup_slack_ns`) | at least 0 ns | 13.70 ns | slow Liberty, 5% derate | routed |
+| Worst hold slack (`flow.hold_slack_ns`) | at least 0 ns | 0.1307 ns | fast Liberty, 5% derate | routed |
 
 The project's own rows stand beside the specification's in the same
 configuration and gate CI like them. The table below gives their worst
@@ -95,9 +95,13 @@ figures from the same run.
 |---|---|---|---|---|
 | Pass flag, auto-zeroed sequence with the tone (`autotone.pass_flag`) | 1 | 1 at every corner | all | extracted core, schematic detector and comparator |
 | Pass flag, auto-zeroed sequence without a tone (`autoquiet.pass_flag`) | 0 | 0 at every corner | all | extracted core, schematic detector and comparator |
-| Residual after zeroing (`zeroing.residual_mv`) | at most 0.6 mV | 0.396 mV | ss_hot | extracted bias, schematic detector and comparator |
-| Residual after zeroing, 20 mismatch samples | at most 0.6 mV | 0.373 mV | tt | extracted bias, schematic detector and comparator |
-| Residual after zeroing, vdd stepped 5 mV after the reading | at most 0.6 mV | 0.285 mV | tt | extracted bias, schematic detector and comparator |
+| Residual after zeroing (`zeroing.residual_mv`) | at most 0.6 mV | 0.229 mV | ss_hot | extracted bias, schematic detector and comparator |
+| Residual, tester's force 8 mV below and above the reading | at most 0.6 mV | 0.286 mV | ss_hot, 8 mV above | extracted bias, schematic detector and comparator |
+| Residual after zeroing, 20 mismatch samples | at most 0.6 mV | 0.228 mV | tt | extracted bias, schematic detector and comparator |
+| Residual after zeroing, vdd stepped 5 mV after the reading | at most 0.6 mV | 0.168 mV | tt | extracted bias, schematic detector and comparator |
+| Trim range, `det` - `rep` at code 1 (`dactrim.range_up_mv`) | at least 8 mV | 9.44 mV | ff_cold | extracted bias, schematic detector |
+| Trim range, `rep` - `det` at code 126 (`dactrim.range_down_mv`) | at least 8 mV | 9.72 mV | ff_cold | extracted bias, schematic detector |
+| Largest trim step (`dactrim.step_max_mv`) | at most 0.4 mV | 0.344 mV | ss_hot | extracted bias, schematic detector |
 | Supply current with `en` low (`powerdown.supply_ua`) | at most 1 uA | 0.148 uA | ss_hot | extracted core |
 | Wake-up from `en` rising (`wakeup.wake_us`) | at most 2 us | 1.52 us | ss_cold | extracted core |
 
@@ -208,10 +212,10 @@ block's own configuration end SIGNOFF PASS, and `make test` keeps each
 configuration's table in `build/records`, headed by its commit; the tables
 of the last CI run are in `doc/records/signoff-*.md`. `make test` prints
 `signoff/pending`, which lists the parts of this stage that are still open.
-`bash .ci/run` on a clean clone took 37 minutes 34 seconds of wall time on
-8 cores and 229 CPU minutes (timed with `/usr/bin/time`), over the 28
-minutes and 180 CPU minutes budgeted; the design review, section 7, gives
-the split.
+`bash .ci/run` on a clean clone with an empty HOME took 26 minutes 45
+seconds of wall time on 8 cores and 176.7 CPU minutes (user plus system
+time from `/usr/bin/time`, commit 05b284b), against the 25 minutes
+budgeted; the design review, section 7, gives the split.
 
 ## 6. Repository
 

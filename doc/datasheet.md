@@ -93,7 +93,11 @@ the drawn blocks from their schematics (sch) and from their extraction
 their schematics. The ext columns come from one whole
 `signoff run signoff/gadtest_lna.toml` of these sources (SIGNOFF PASS), the
 sch columns from `make sheet`, which runs the same benches with
-`--schematic`. Supply power is a row at tt only, so its ext column holds tt
+`--schematic`. The table was made before the seven-bit trim, the later tone
+and the settling referred to the last tone strobe, and was not remade; the
+whole signoff run of the present sources is kept in
+`doc/records/signoff-gadtest_lna.md` (worst settling 55.98 ns at ss_hot,
+worst rise 30.10 mV at ss_hot). Supply power is a row at tt only, so its ext column holds tt
 alone.
 
 | Row | Limit | tt sch | tt ext | ss_hot sch | ss_hot ext | ss_cold sch | ss_cold ext | ff_cold sch | ff_cold ext |
@@ -355,7 +359,7 @@ trip by 0.50 dB.
 | Wait from `test_en` rising to the reading | 4 us, 1.68 times the 2.38 us that `ref` needs to settle within 0.5 mV (ss_cold) | the drift left at the reading moves the threshold, 0.50 dB per mV |
 | Force to release of `rst_n` | 490 ns | not simulated shorter |
 | `clk` | 20 MHz, 24 ns high phase, 1 ns edges, low at the release | a shorter high phase is not simulated |
-| Tone settled before `clk` restarts | started at the beginning of the 200 ns pause (170 ns before the restart in the auto-zeroed sequence) | `det` settles in at most 59.7 ns (ss_hot), and in 77.7 ns with the trim held at code 0 (a single run on a copy with the code pins tied low) |
+| Tone settled before `clk` restarts | started at the beginning of the 200 ns pause (170 ns before the restart in the auto-zeroed sequence) | `det` settles in at most 55.98 ns (ss_hot, whole signoff run), and in 80.96 ns with the trim held at code 0 (a single run at ss_hot on a copy with the code pins tied low, with the settling figure as defined before it was referred to the last tone strobe) |
 | Supply from the reading to the last strobe, default sequence | held | 0.90 mV of `det` - `rep` per mV of vdd, 0.45 dB |
 | Supply from the last zeroing strobe to the last strobe, auto-zeroed sequence | held | as above; a 5 mV step before the zeroing moved the level before the tone by 0.12 mV |
 
@@ -554,8 +558,8 @@ of section 4.
 | Failed checks of the sequencer bench | 0 | 0 |
 | Unknown outputs after reset | 0 | 0 |
 | Route violations | 0 | 0 |
-| Worst setup slack (slow corner) | 13.77 ns | at least 0 |
-| Worst hold slack (fast corner) | 0.131 ns | at least 0 |
+| Worst setup slack (slow corner) | 13.70 ns | at least 0 |
+| Worst hold slack (fast corner) | 0.1307 ns | at least 0 |
 
 ## 9. Layout
 
@@ -608,9 +612,8 @@ the transistors' trip gain with the -25 dBm tone (schematic).
 
 ## 11. Not met or not checked
 
-- The whole signoff run takes more CPU time than budgeted for this stage,
-  and CI more wall time (section 12). One `testmode` run on the extracted
-  core takes about 277 CPU s against the 120 s budgeted for one run.
+- CI takes 26 minutes 45 seconds of wall time on 8 cores, over the 25
+  minutes budgeted (section 12).
 - The supply current with `en` low is 1.48 uA at the fast and hot crossing
   of the ranges, over the 1 uA target (section 4.2).
 - The comparator's kickback reaches 2.55 mV at ff_cold on the tone strobes,
@@ -690,7 +693,7 @@ Every figure above names the run that made it, from the list below.
 | Rules | `make rules` | section 9 |
 | Pictures | `make plots` | section 9 |
 
-`bash .ci/run` on a clean clone with an empty HOME took 37 minutes 34
-seconds of wall time on 8 cores and 229 CPU minutes, and ended with exit 0,
-every configuration SIGNOFF PASS. Both figures are over the budgets of this
-stage (design review, section 7).
+`bash .ci/run` on a clean clone with an empty HOME took 26 minutes 45
+seconds of wall time on 8 cores and 176.7 CPU minutes on commit 05b284b, and
+ended with exit 0, every configuration SIGNOFF PASS. The wall time is over
+the 25 minutes of this stage's budget (design review, section 7).
