@@ -17,8 +17,8 @@ from pathlib import Path
 from gadtest.measure import run as measure_run
 from gadtest.model import ngspice
 from gadtest.table import MeasureError
+from gadtest.tripgain import TEST_DBM
 
-TEST_DBM    = -25.0
 LOWEST_DBM  = -40.0
 RESOLUTION  = 0.25          # dB of tone between the last clear and first passing level
 TARGET_DB   = 11.0          # trip gain that the forced step is chosen for
