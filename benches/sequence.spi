@@ -13,8 +13,8 @@
 * The including deck sets the clock bursts before and after the pause
 * (first_burst, second_burst), the sequence (auto), the step forced above the
 * reading before and after the pause (step_before, step_after), the
-* integration method (gear) and t_stop,
-* and drives rfin and the tone marker. ref is read until t_force and forced
+* integration method (gear) and t_stop, and drives rfin and the tone marker.
+* ref is read until t_force and forced
 * from then on, and rst_n is released once the filters have settled. Rising
 * clock edge k lies at t_clock + (k - 1) * period, delayed by the pause after
 * the first burst.
