@@ -764,6 +764,13 @@ The table below holds one row for each finding.
        150 ns before the first strobe reads 107.7 ns and fails the 100 ns
        limit. At tt the new definition reads 40.06 ns where the old one
        read 42.24 ns on the same run.
+   * - R54
+     - The datasheet gave 1.48 uA (fast process, 85 C, 1.08 V) as the
+       worst power-down current; it is higher at 1.32 V.
+     - minor
+     - The datasheet and the pending row name the larger miss.
+     - Reading
+     - Listed in ``signoff/pending``.
 
 3. Gain screen
 ==============

@@ -82,8 +82,8 @@ Five crossings of these ranges (slow and cold with best-case passives, fast
 and hot at low supply with either, fast and cold with worst-case passives)
 were run once outside CI with the shortest bench of each block. Every row of
 the specification holds there; the supply current with `en` low misses its
-1 uA target at both fast and hot crossings (section 4.2, and the design
-review's section 4).
+1 uA target at fast process and 85 C, and by more at 1.32 V than at 1.08 V
+(section 4.2, and the design review's section 4).
 
 ## 4. Electrical characteristics
 
@@ -172,8 +172,9 @@ The limits are 1 uA and 2 us. At the fast and hot crossings of the ranges
 (fast process, 85 C, 1.08 V), run once outside CI by `make crossings`, the
 supply current with `en` low is 1.48 uA with best-case and 1.47 uA with
 worst-case passives, over the 1 uA target: M1, whose cascode stays on with
-its gate fed from vdd, leaks 0.73 uA there. The wake-up is at most 1.29 us at
-the crossings. Section 11 lists the miss.
+its gate fed from vdd, leaks 0.73 uA there. At 1.32 V the current is higher
+still, with `test_en` low and high. The wake-up is at most 1.29 us at the
+crossings. Section 11 lists the miss.
 
 The simulated sequencer draws nothing from vdd, so the leakage of its
 standard cells is added from the kit's Liberty. OpenROAD's power report on
@@ -614,8 +615,8 @@ the transistors' trip gain with the -25 dBm tone (schematic).
 
 - CI takes 26 minutes 45 seconds of wall time on 8 cores, over the 25
   minutes budgeted (section 12).
-- The supply current with `en` low is 1.48 uA at the fast and hot crossing
-  of the ranges, over the 1 uA target (section 4.2).
+- The supply current with `en` low is 1.48 uA at fast process, 85 C and
+  1.08 V, and higher at 1.32 V, over the 1 uA target (section 4.2).
 - The comparator's kickback reaches 2.55 mV at ff_cold on the tone strobes,
   over the 1 mV of the design review's budget; the flags stay right at every
   corner and in every sample. The comparator's trip point behind the
