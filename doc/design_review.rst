@@ -1157,22 +1157,25 @@ CPU time, with ``lna``, ``bias`` and ``buffer`` drawn and every row on their
 extraction (user plus system time from ``/usr/bin/time`` on this machine's 8
 cores):
 
-- CI on commit 05b284b, with the seven-bit trim, the restart guard, the
+- CI on commit c39c6da, with the seven-bit trim, the restart guard, the
   later tone and the auto-zeroed decks on gear integration: ``bash .ci/run``
   on a clean clone of main with ../shared beside it and an empty HOME took
-  26 minutes 45 seconds of wall time and 176.7 CPU minutes, and ended with
+  29 minutes 23 seconds of wall time and 197.7 CPU minutes, and ended with
   exit 0, 312 unit tests passed and SIGNOFF PASS for every configuration.
-  The front end's spec check took 20.4 minutes of wall time and its faults
+  The front end's spec check took 23.2 minutes of wall time and its faults
   check 5.3 minutes. The wall time is over the 25 minutes of this stage's
   budget; ``signoff/pending`` carries the miss as a comment.
 - Per bench in that run, from ngspice's own elapsed time in each run's log
   while eight runs shared the cores: the 24 ``testmode`` runs (20 mismatch
-  samples among them) took 72.2 run-minutes, ``autotone`` 17.9 (4 runs),
-  the faults' reruns 10.0, ``chain`` 6.6, ``testquiet`` 6.5 (24 runs) and
-  ``autoquiet`` 2.2. The benches whose logs print no elapsed time (``ac``,
+  samples among them) took 88.9 run-minutes, ``autotone`` 18.8 (4 runs),
+  the faults' reruns 10.3, ``testquiet`` 8.3 (24 runs), ``chain`` 7.4 and
+  ``autoquiet`` 2.1. The benches whose logs print no elapsed time (``ac``,
   ``noise``, ``iip3``, ``stability``, ``startup``, ``zeroing``,
   ``dactrim``, ``powerdown``, ``wakeup``, the model, the logic and the flow)
   make up the rest and were not split.
+- The same simulation sources on commit 05b284b, whose sign-off tables
+  are the same line for line, took 26 minutes 45 seconds and 176.7 CPU
+  minutes in an earlier CI run.
 - The stage before took 229 CPU minutes and 37 minutes 34 seconds. A
   ``testmode`` run at tt now takes 124 CPU s at light load against 200 s
   before the later tone, and ``autotone`` 145 s against 247 s

@@ -212,9 +212,9 @@ block's own configuration end SIGNOFF PASS, and `make test` keeps each
 configuration's table in `build/records`, headed by its commit; the tables
 of the last CI run are in `doc/records/signoff-*.md`. `make test` prints
 `signoff/pending`, which lists the parts of this stage that are still open.
-`bash .ci/run` on a clean clone with an empty HOME took 26 minutes 45
-seconds of wall time on 8 cores and 176.7 CPU minutes (user plus system
-time from `/usr/bin/time`, commit 05b284b), against the 25 minutes
+`bash .ci/run` on a clean clone with an empty HOME took 29 minutes 23
+seconds of wall time on 8 cores and 197.7 CPU minutes (user plus system
+time from `/usr/bin/time`, commit c39c6da), against the 25 minutes
 budgeted; the design review, section 7, gives the split.
 
 ## 6. Repository

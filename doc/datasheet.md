@@ -613,7 +613,7 @@ the transistors' trip gain with the -25 dBm tone (schematic).
 
 ## 11. Not met or not checked
 
-- CI takes 26 minutes 45 seconds of wall time on 8 cores, over the 25
+- CI takes 29 minutes 23 seconds of wall time on 8 cores, over the 25
   minutes budgeted (section 12).
 - The supply current with `en` low is 1.48 uA at fast process, 85 C and
   1.08 V, and higher at 1.32 V, over the 1 uA target (section 4.2).
@@ -694,7 +694,7 @@ Every figure above names the run that made it, from the list below.
 | Rules | `make rules` | section 9 |
 | Pictures | `make plots` | section 9 |
 
-`bash .ci/run` on a clean clone with an empty HOME took 26 minutes 45
-seconds of wall time on 8 cores and 176.7 CPU minutes on commit 05b284b, and
+`bash .ci/run` on a clean clone with an empty HOME took 29 minutes 23
+seconds of wall time on 8 cores and 197.7 CPU minutes on commit c39c6da, and
 ended with exit 0, every configuration SIGNOFF PASS. The wall time is over
 the 25 minutes of this stage's budget (design review, section 7).
